@@ -155,3 +155,153 @@ loop tran --corner tt``:
      - 56.8 nW
      - 346.7 nW
      - both met at tt
+
+Noise by kind
+-------------
+
+Besides each device group's share, ``scripts/noise_share.py`` splits the
+integrated output noise of the ``noise`` bench by the kind of each noise
+generator, and refers each kind to the input by inoise_total over
+onoise_total, as it does for the groups. Every generator in the noise2 plot is
+counted, the bench's own ADC capacitor and RANGE resistor included, so the
+kinds add up to vn_uvrms. A generator whose name is not in the table below
+fails the script, and so does a set of generators that falls short of
+onoise_total by more than 0.1%.
+
+Generator names
+   ngspice 45 names a device's integrated noise v(onoise_total_DEVICE) and
+   each of its generators v(onoise_total_DEVICE_GENERATOR). DEVICE is the
+   element letter (n for OSDI, d, r) followed by the instance path, and for
+   the kit's MOS wrappers it ends in the inner instance (``nsg13_lv_pmos``).
+   The names were read off the variable list of the bench's ASCII raw file
+   after ``signoff sim signoff/exg_channel.toml noise --corner tt --samples 0``
+   (``build/signoff/exg_channel.sim.noise/spec/noise/tt_range_0/noise.raw``).
+   The channel holds no diode, so the diode names come from
+   ``tests/cases/kit_noise.sp``, which the tests run at 27 C and 70 C with the
+   kit's tt models.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model
+        - Generator
+        - Kind
+        - Source
+      * - psp103 (sg13_lv and sg13_hv MOS)
+        - flicker, twice
+        - flicker
+        - channel and edge transistor
+      * - psp103
+        - idid, ididedge
+        - thermal
+        - channel and edge transistor
+      * - psp103
+        - igig
+        - thermal
+        - channel noise correlated with the induced gate noise
+      * - psp103
+        - igs, igd
+        - gate
+        - 2q|Ig| of the gate tunnelling current
+      * - psp103
+        - ibs, ibd
+        - junction
+        - 2q|I| of the source and drain junctions, plus impact ionisation
+      * - psp103
+        - rgate, rbulk, rwell, rdrain, rsource, rjund, rjuns
+        - thermal
+        - parasitic resistances
+      * - r3_cmc (rppd)
+        - body thermal noise, end 1 and end 2 resistance thermal noise
+        - thermal
+        - body and contacts
+      * - r3_cmc
+        - body 1/f noise
+        - flicker
+        - body
+      * - r3_cmc
+        - end 1 and end 2 parasitic shot noise
+        - junction
+        - junction to the substrate
+      * - diode (dantenna, dpantenna)
+        - id, rs, 1overf
+        - junction, thermal, flicker
+        - junction current, series resistance, flicker
+      * - resistor (cap_cmim plate, plain R)
+        - thermal, 1overf
+        - thermal, flicker
+        - resistance
+
+   igig is not gate-current noise. In the psp103 source its density is the
+   thermal factor nt over mig, and it drives the drain through migid as well
+   as the gate. The sg13_hv devices, whose model has no gate current, show
+   igig but zero igs and igd, and in the channel igig follows idid (0.63 of
+   it in ECG, 0.66 in EMG). The 9.0 uVrms that the LAIMER-EXG architecture
+   (section Budgets) lists as gate current is this igig term. The gate
+   current's own shot noise is 0.3 uVrms at tt ECG.
+
+   Every junction generator (ibs, ibd, the diodes' id, the rppd ends' shot
+   noise) and both gate generators are present and non-zero at 27 C and at
+   70 C, in ``kit_noise.sp`` and in the bench at tt and fast_hot.
+
+Raw-file hazards
+   psp103 names both flicker generators "flicker", and in this channel the
+   first one (the edge transistor's) is zero. A reader that keys vectors by
+   name keeps that one and loses the channel flicker, so ``spice_raw`` keeps
+   every column in file order. The r3_cmc names contain spaces, so variable
+   lines are split on tabs. The per-generator inoise vectors of noise2 carry
+   the output-referred values, so they are not used.
+
+Servo
+   Every generator of a device under ``xch.xservo`` counts as servo noise
+   whatever its kind, and that device is left out of the groups. While no
+   device sits there, vn_servo_uvrms and servo_share_pct are not printed and
+   the script writes a note to the bench's post.log instead, because a zero
+   would pass any servo row.
+
+Input referral
+   One ratio for every kind is exact only where the gain is flat over the
+   band. Against an integral of each generator's density over the gain at
+   each frequency (noise1 plot), the kinds agree within 5% at tt. At fast_hot
+   ECG, where f_L is 17 Hz, the integral gives flicker 1136 and junction
+   183 uVrms against the ratio's 1033 and 296 uVrms.
+
+Results, with ``signoff sim signoff/exg_channel.toml noise --corner tt --samples 0``
+and ``--corner fast_hot`` (uVrms, share of the noise power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - tt ECG
+     - tt EMG
+     - fast_hot ECG
+   * - flicker
+     - 49.5 (72.6%)
+     - 63.5 (74.3%)
+     - 1033 (90.8%)
+   * - junction
+     - 25.4 (19.1%)
+     - 7.9 (1.1%)
+     - 296 (7.5%)
+   * - thermal
+     - 16.8 (8.4%)
+     - 36.5 (24.6%)
+     - 142 (1.7%)
+   * - gate
+     - 0.31 (0.003%)
+     - 0.69 (0.009%)
+     - 5.6 (0.003%)
+   * - servo
+     - no device
+     - no device
+     - no device
+   * - total (vn_uvrms)
+     - 58.1
+     - 73.7
+     - 1084
+
+From tt to fast_hot the junction term grows 12 times in amplitude, but in
+this cut flicker still leads at 70 C, because with f_L at 17 Hz the gain at
+the bottom of the ECG band collapses and the OTA's low-frequency noise is
+referred to the input through it.

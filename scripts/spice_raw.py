@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +19,7 @@ class Plot:
     source: str
     name: str
     vectors: dict
+    columns: list = field(default_factory=list)
 
     def __getitem__(self, name):
         key = name.lower()
@@ -76,7 +77,10 @@ def _read_plot(source, lines, start):
     for index in range(count):
         if position >= len(lines):
             raise RawFileError(f"{source}: variable list ends after {index} of {count}")
-        words = lines[position].split()
+        # split on tabs first, because OSDI generator names can hold spaces ("body 1/f noise")
+        words = [word.strip() for word in lines[position].split("\t") if word.strip()]
+        if len(words) < 3:
+            words = lines[position].split()
         position += 1
         if len(words) < 3 or words[0] != str(index):
             raise RawFileError(f"{source}:{position}: garbled variable line '{lines[position - 1].strip()[:40]}'")
@@ -110,10 +114,13 @@ def _read_plot(source, lines, start):
                 raise RawFileError(f"{where}: garbled value line '{lines[position - 1].strip()[:40]}'")
             table[point, index] = _value(words[0], is_complex, where)
 
+    # a name can repeat (psp103 has two "flicker" generators per device), so columns keeps every one
     vectors = {}
+    columns = []
     for index, name in enumerate(names):
         vectors.setdefault(name, table[:, index])
-    return Plot(str(source), header["Plotname"], vectors), position
+        columns.append((name, table[:, index]))
+    return Plot(str(source), header["Plotname"], vectors, columns), position
 
 
 def read_raw(path):

@@ -85,7 +85,7 @@ Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts
 | Bench | Measures | CPU time |
 |---|---|---|
 | `ac` | midband gain, f_H, f_L | 2 s |
-| `noise` | input noise and each device group's share | 2 s |
+| `noise` | input noise, each device group's share and the split into flicker, junction, thermal, gate and servo noise | 2 s |
 | `loop` | OTA loop gain by a loop break at FB | 2 s |
 | `loop_buffer` | output buffer loop into the ADC load | 1 s |
 | `loop_vref` | reference buffer loop | 1 s |
