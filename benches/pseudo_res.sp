@@ -8,9 +8,6 @@ va a_ref 0 dc {vdd/2} ac 1
 vstep a a_ref dc 0
 x1 a b 0 pseudo_res
 
-* the middle node is held by femtoampere currents alone and needs a start near half supply
-.nodeset v(x1.mid)={vdd/2}
-
 .control
 set num_threads=1
 save i(va)
@@ -36,7 +33,7 @@ end
 
 let r_tohm = $r_small*1e-12
 let r50_tohm = r50*1e-12
-let fl_hz = 1/(2*pi*$r_small*200e-15)
+let fl_hz = 1/(2*pi*$r_small*400e-15)
 echo "r_tohm = $&r_tohm"
 echo "r50_tohm = $&r50_tohm"
 echo "fl_hz = $&fl_hz"

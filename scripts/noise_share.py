@@ -12,6 +12,7 @@ OTA = "xcore.xota."
 GROUPS = {
     "followers": [OTA + name for name in ("xms1", "xms2", "xmis1", "xmis2", "xmis1f", "xmis2f")],
     "aux": [OTA + name for name in ("xm5a", "xm5b", "xm6a", "xm6b", "xm7", "xm8", "xsw5", "xsw6")],
+    "correction": [OTA + name for name in ("xmq1", "xmq2", "xmqt", "xmqd1", "xmqd2", "xmqm1", "xmqm2")],
     "pair": [OTA + name for name in ("xm1", "xm2", "xm3", "xm4")],
     "tail": [OTA + "xmt"],
     "output": [OTA + name for name in ("xmf1", "xmf2", "xmc1", "xmc2", "xmpc1", "xmpc2", "xmp1", "xmp2", "xmbn", "xmbns", "xmbp", "xmbps")],
@@ -21,7 +22,7 @@ GROUPS = {
 }
 
 # ngspice writes each total as v(name), a device's own without the per-generator suffix
-DEVICE = re.compile(r"^v\(onoise_total_n\.(?P<path>.+)\.nsg13_lv_[np]mos\)$")
+DEVICE = re.compile(r"^v\(onoise_total_n\.(?P<path>.+)\.nsg13_[lh]v_[np]mos\)$")
 GENERATOR = re.compile(r"^v\(onoise_total_(?P<key>.+)\)$")
 
 # generator suffixes of psp103 (sg13_lv and sg13_hv MOS), r3_cmc (rppd), built-in diodes and resistors

@@ -51,6 +51,56 @@ XCINP_46 INP AP cap_cmim w=11.5u l=11.5u
 XCINP_47 INP AP cap_cmim w=11.5u l=11.5u
 XCINP_48 INP AP cap_cmim w=11.5u l=11.5u
 XCINP_49 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_50 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_51 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_52 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_53 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_54 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_55 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_56 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_57 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_58 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_59 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_60 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_61 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_62 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_63 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_64 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_65 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_66 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_67 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_68 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_69 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_70 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_71 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_72 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_73 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_74 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_75 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_76 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_77 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_78 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_79 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_80 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_81 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_82 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_83 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_84 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_85 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_86 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_87 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_88 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_89 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_90 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_91 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_92 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_93 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_94 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_95 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_96 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_97 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_98 INP AP cap_cmim w=11.5u l=11.5u
+XCINP_99 INP AP cap_cmim w=11.5u l=11.5u
 XCINN_0 INN AN cap_cmim w=11.5u l=11.5u
 XCINN_1 INN AN cap_cmim w=11.5u l=11.5u
 XCINN_2 INN AN cap_cmim w=11.5u l=11.5u
@@ -101,8 +151,60 @@ XCINN_46 INN AN cap_cmim w=11.5u l=11.5u
 XCINN_47 INN AN cap_cmim w=11.5u l=11.5u
 XCINN_48 INN AN cap_cmim w=11.5u l=11.5u
 XCINN_49 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_50 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_51 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_52 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_53 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_54 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_55 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_56 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_57 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_58 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_59 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_60 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_61 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_62 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_63 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_64 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_65 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_66 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_67 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_68 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_69 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_70 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_71 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_72 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_73 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_74 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_75 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_76 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_77 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_78 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_79 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_80 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_81 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_82 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_83 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_84 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_85 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_86 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_87 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_88 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_89 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_90 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_91 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_92 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_93 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_94 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_95 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_96 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_97 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_98 INN AN cap_cmim w=11.5u l=11.5u
+XCINN_99 INN AN cap_cmim w=11.5u l=11.5u
 XCFP_0 VREF AP cap_cmim w=11.5u l=11.5u
+XCFP_1 VREF AP cap_cmim w=11.5u l=11.5u
 XCFN_0 FB AN cap_cmim w=11.5u l=11.5u
+XCFN_1 FB AN cap_cmim w=11.5u l=11.5u
 XCL_0 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_1 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_2 VSS OTAO cap_cmim w=11.5u l=11.5u
@@ -131,8 +233,4 @@ XCL_24 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_25 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_26 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_27 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_28 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_29 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_30 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_31 VSS OTAO cap_cmim w=11.5u l=11.5u
 .ends exg_caps

@@ -20,7 +20,7 @@ GAIN = 50.0
 # one device per group at a small level, the pair and followers dominant
 LEVELS = {
     "xcore.xota.xm1": 3e-6, "xcore.xota.xm3": 4e-6,
-    "xcore.xota.xms1": 2e-6, "xcore.xota.xm5a": 1e-6, "xcore.xota.xmt": 1e-8,
+    "xcore.xota.xms1": 2e-6, "xcore.xota.xm5a": 1e-6, "xcore.xota.xmt": 1e-8, "xcore.xota.xmq1": 1e-8,
     "xcore.xota.xmf1": 1e-7, "xcore.xrp.xm1": 1e-8, "xbias.xm1": 1e-8, "xbuf.xm1": 1e-8,
 }
 
