@@ -20,9 +20,8 @@ xadc out 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
-* Newton from the hints converges only close to the solution, so a failed op falls back
-* to a 20 s settling transient instead of the default 10 us one
-optran 1 1 1 1m 20 0
+* Newton, with gmin and source stepping, and no settling transient, which can land in a false state
+optran 1 1 1 0 0 0
 save v(out)
 op
 ac dec 40 0.01 100k

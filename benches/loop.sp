@@ -15,7 +15,8 @@ rsn sn inn 1meg
 
 * the channel of exg_channel, with FB taken out of OTAO
 xbias vdd 0 ibias range nbf pbf nbr pbr emg ecg bias_gen
-xcore vdd 0 inp inn vref otao fb ap an pbr nbr nbf emg exg_core
+xcore vdd 0 inp inn vref otao fb ap an pbr nbr nbf pbf emg servop servon exg_core
+xservo vdd 0 otao vref servop servon pbf dc_servo
 xbuf vdd 0 otao outa outa out pbr out_buf
 xref vdd 0 vref vref nbf pbf vref_buf
 xadc out 0 cap_cmim w=36.5u l=36.5u
@@ -28,9 +29,8 @@ iinj 0 fb dc 0 ac {mode}
 
 .control
 set num_threads=1
-* Newton from the hints converges only close to the solution, so a failed op falls back
-* to a 20 s settling transient instead of the default 10 us one
-optran 1 1 1 10m 20 0
+* Newton, with gmin and source stepping, and no settling transient, which can land in a false state
+optran 1 1 1 0 0 0
 save v(otao) v(fb) i(vinj)
 op
 ac dec 40 0.1 1meg

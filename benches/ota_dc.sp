@@ -11,7 +11,7 @@ bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 xbias vdd 0 ibias range nbf pbf nbr pbr emg ecg bias_gen
 xref vdd 0 vref vref nbf pbf vref_buf
 xota vdd 0 ap an otao vref pbr nbr nbf pbf emg servop servon epfp_ota
-xservo vdd 0 otao vref servop servon pbf nbf dc_servo
+xservo vdd 0 otao vref servop servon pbf dc_servo
 xbuf vdd 0 otao outa outa out pbr out_buf
 xadc out 0 cap_cmim w=36.5u l=36.5u
 
@@ -23,12 +23,17 @@ vjn ann an 0
 * the capacitor array as in the channel, with the electrodes at VREF
 xcaps vref vref ap an vref otao otao 0 exg_caps
 
+* the cross-coupled pair also has a latched solution, so the operating point starts near the working one
+.include $ROOT/benches/hints/ota.spice
+
 * holds a well 1 mV off its own level in the second operating point, open until then
 rforcep ap forcep 1e30
 vforcep forcep 0 0
 
 .control
 set num_threads=1
+* Newton, with gmin and source stepping, and no settling transient, which can land in a false state
+optran 1 1 1 0 0 0
 op
 let ut = v(thermal)
 let t = v(xota.t)

@@ -19,7 +19,7 @@ ERROR_LIMIT_PCT = 20.0
 LATCH_LIMIT = 0.85
 
 # the bench drives these nets itself, every other port must come from bias_gen
-FIXTURE_NETS = ("vdd", "vss", "ap", "an", "otao", "vref", "ibias", "range")
+FIXTURE_NETS = ("vdd", "vss", "ap", "an", "otao", "vref", "ibias", "range", "servop", "servon")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -231,6 +231,9 @@ vvref vref 0 {{{supply}/2}}
 vap ap vref dc 0 ac 0.5
 van an vref dc 0 ac 0.5 180
 vout otao vref 0
+* the servo's drive held at its balance, since the output is held too
+vservop servop vref 0
+vservon servon vref 0
 {instance_line("xbias", bias, nets)}
 {instance_line("xdut", ota, nets)}
 .control

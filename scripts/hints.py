@@ -3,38 +3,49 @@
 import sys
 from pathlib import Path
 
-# node levels as fractions of VDD in ECG and EMG, read off the ac bench's
-# operating points at tt, 0.6 V, 27 C, on the schematic
+# node levels as fractions of VDD in ECG and EMG, read off the end of a 10 s power-up
+# transient at tt, 0.6 V, 27 C, on the schematic, with the servo settled
 OTA = {
-    "x1": (0.4888, 0.4956), "x2": (0.4890, 0.4956), "y1": (0.5175, 0.4705), "y2": (0.5177, 0.4705),
-    "vg1": (0.3123, 0.1934), "vg2": (0.3124, 0.1934), "t": (0.6983, 0.7650),
-    "f1": (0.1835, 0.1910), "f2": (0.1871, 0.1908), "vcp": (0.5008, 0.3452), "vcn": (0.1664, 0.2895),
-    "pg": (0.6119, 0.4912), "e1": (0.8362, 0.8022), "e2": (0.8364, 0.8021),
-    "s5": (0.4915, 0.1938), "s6": (0.4915, 0.1938),
+    "e1": (0.8345, 0.8003), "e2": (0.8347, 0.8003), "f1": (0.1549, 0.1617), "f2": (0.1579, 0.1616),
+    "pg": (0.6141, 0.4937), "qd1": (0.168, 0.168), "qd2": (0.1681, 0.1681), "qs": (0.3279, 0.3279),
+    "s5": (0.4909, 0.1897), "s6": (0.4909, 0.1897), "t": (0.6936, 0.7607), "vcn": (0.1664, 0.2896),
+    "vcp": (0.5008, 0.3451), "vg1": (0.3079, 0.1892), "vg2": (0.3079, 0.1893), "x1": (0.4838, 0.491),
+    "x2": (0.4841, 0.491), "y1": (0.5133, 0.4666), "y2": (0.5135, 0.4666),
 }
 BIAS = {
-    "i1": (0.0483, 0.0), "i2": (0.0, 0.0483), "pf1": (0.4868, 0.4868), "pf2": (0.5209, 0.5209),
-    "pr1": (0.4868, 0.4761), "pr2": (0.5209, 0.5016), "ps1": (0.0001, 0.4761), "ps2": (1.0, 0.5016),
+    "i1": (0.0483, 0), "i2": (0, 0.0483), "pf1": (0.4868, 0.4868), "pf2": (0.5209, 0.5209),
+    "pr1": (0.4868, 0.4762), "pr2": (0.5209, 0.5016), "ps1": (0.0001, 0.4761), "ps2": (1, 0.5016),
 }
-REF = {"d1": (0.3320, 0.3320), "g2": (0.4748, 0.4775), "mid": (0.5, 0.5), "n1": (0.75, 0.75),
-       "n3": (0.25, 0.25), "tail": (0.8484, 0.8484)}
-BUF = {"d1": (0.1988, 0.3424), "tail": (0.6757, 0.8014)}
+REF = {
+    "d1": (0.332, 0.332), "g2": (0.4687, 0.4715), "mid": (0.5, 0.5), "n1": (0.75, 0.75), "n3": (0.25, 0.25),
+    "tail": (0.8484, 0.8484),
+}
+BUF = {
+    "d1": (0.1987, 0.3424), "tail": (0.6999, 0.8009),
+}
+SERVO = {
+    "cmn": (0.4883, 0.4883), "cmr": (0.4883, 0.4883), "d1": (0.3356, 0.3356), "d2": (0.3356, 0.3356),
+    "q1": (0.4014, 0.4014), "ra": (0.4884, 0.4883), "rb": (0.4881, 0.4882), "rc": (0.4882, 0.4882),
+    "rd": (0.4882, 0.4882), "rmn": (0.4953, 0.4954), "rmp": (0.4954, 0.4955), "t": (0.5848, 0.5849),
+    "tc": (0.5801, 0.5801), "vcm": (0.4012, 0.4012), "xn": (0.4948, 0.4949), "xp": (0.4948, 0.4949),
+}
 NETS = {
-    "ap": (0.4838, 0.4980), "an": (0.4839, 0.4980), "otao": (0.4716, 0.4965),
-    "nbf": (0.1618, 0.1618), "nbr": (0.1679, 0.2940), "pbf": (0.6777, 0.6777), "pbr": (0.6780, 0.5563),
-    "ecg": (1.0, 0.0), "emg": (0.0, 1.0), "outa": (0.4686, 0.4952),
+    "an": (0.4773, 0.4918), "ap": (0.477, 0.4918), "ecg": (1, 0), "emg": (0, 1), "nbf": (0.1618, 0.1618),
+    "nbr": (0.1679, 0.294), "otao": (0.4959, 0.496), "outa": (0.4927, 0.4947), "pbf": (0.6778, 0.6778),
+    "pbr": (0.678, 0.5564), "servon": (0.4957, 0.4959), "servop": (0.4962, 0.496),
 }
-TOP = {"vref": (0.4960, 0.4961), "out": (0.4686, 0.4952), "ibias": (0.5288, 0.5288),
-       "inp": (0.4960, 0.4961), "inn": (0.4960, 0.4961)}
-PSEUDO = {"mid_p": (0.4902, 0.4969), "mid_n": (0.4779, 0.4972)}
+TOP = {"vref": (0.4959, 0.4959), "out": (0.4927, 0.4947), "ibias": (0.5287, 0.5287),
+       "inp": (0.4959, 0.4959), "inn": (0.4959, 0.4959)}
+PSEUDO = {"mid_p": (0.4872, 0.4935), "mid_n": (0.4872, 0.4935)}
 
 # where each group sits in the three bench hierarchies
 LAYOUTS = {
     "channel": {"ota": "xch.xcore.xota.", "bias": "xch.xbias.", "ref": "xch.xref.", "buf": "xch.xbuf.",
+                "servo": "xch.xservo.",
                 "nets": "xch.", "pseudo": ("xch.xcore.xrp.mid", "xch.xcore.xrn.mid"), "fb": None, "inputs": True},
-    "core": {"ota": "xcore.xota.", "bias": "xbias.", "ref": "xref.", "buf": "xbuf.",
+    "core": {"ota": "xcore.xota.", "bias": "xbias.", "ref": "xref.", "buf": "xbuf.", "servo": "xservo.",
              "nets": "", "pseudo": ("xcore.xrp.mid", "xcore.xrn.mid"), "fb": "fb", "inputs": True},
-    "ota": {"ota": "xota.", "bias": "xbias.", "ref": "xref.", "buf": "xbuf.",
+    "ota": {"ota": "xota.", "bias": "xbias.", "ref": "xref.", "buf": "xbuf.", "servo": "xservo.",
             "nets": "", "pseudo": ("xrp.mid", "xrn.mid"), "fb": None, "inputs": False},
 }
 
@@ -53,6 +64,7 @@ def hints(layout):
     entries += [(layout["bias"] + name, pair) for name, pair in BIAS.items()]
     entries += [(layout["ref"] + name, pair) for name, pair in REF.items()]
     entries += [(layout["buf"] + name, pair) for name, pair in BUF.items()]
+    entries += [(layout["servo"] + name, pair) for name, pair in SERVO.items()]
     entries += [(layout["nets"] + name, pair) for name, pair in NETS.items()]
     entries += [("vref", TOP["vref"]), ("out", TOP["out"]), ("ibias", TOP["ibias"])]
     if layout["inputs"]:

@@ -217,20 +217,4 @@ XCL_8 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_9 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_10 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_11 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_12 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_13 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_14 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_15 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_16 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_17 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_18 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_19 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_20 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_21 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_22 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_23 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_24 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_25 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_26 VSS OTAO cap_cmim w=11.5u l=11.5u
-XCL_27 VSS OTAO cap_cmim w=11.5u l=11.5u
 .ends exg_caps
