@@ -28,25 +28,25 @@ C {lab_pin.sym} 280 -460 0 0 {name=l2 lab=PBR}
 C {lab_pin.sym} 320 -490 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 320 -460 0 1 {name=l4 lab=VDD}
 T {2 Ib, 24 PBR units} 360 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -270 0 1 {name=l5 lab=X1}
 C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=Y2}
 C {lab_pin.sym} 120 -330 0 1 {name=l7 lab=T}
 C {lab_pin.sym} 120 -300 0 1 {name=l8 lab=AN}
 T {wide enough for IC 0.01 at the EMG current} 160 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M2 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M2 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l9 lab=X2}
 C {lab_pin.sym} 480 -300 0 0 {name=l10 lab=Y1}
 C {lab_pin.sym} 520 -330 0 1 {name=l11 lab=T}
 C {lab_pin.sym} 520 -300 0 1 {name=l12 lab=AP}
 T {matches M1} 560 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -140 0 0 {name=M3 l=0.5u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -140 0 0 {name=M3 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -110 0 1 {name=l13 lab=F1}
 C {lab_pin.sym} 80 -140 0 0 {name=l14 lab=VG1}
 C {lab_pin.sym} 120 -170 0 1 {name=l15 lab=X1}
 C {lab_pin.sym} 120 -140 0 1 {name=l16 lab=AP}
 T {Vsg near 170 mV at the EMG current, so that VG keeps 4 UT} 160 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -140 0 0 {name=M4 l=0.5u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -140 0 0 {name=M4 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -110 0 1 {name=l17 lab=F2}
 C {lab_pin.sym} 480 -140 0 0 {name=l18 lab=VG2}
 C {lab_pin.sym} 520 -170 0 1 {name=l19 lab=X2}
@@ -87,13 +87,13 @@ C {lab_pin.sym} 480 340 0 0 {name=l42 lab=NBF}
 C {lab_pin.sym} 520 370 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 340 0 1 {name=l44 lab=VSS}
 T {matches MIS1F} 560 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -460 0 0 {name=M5A l=0.5u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -460 0 0 {name=M5A l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 1 {name=l45 lab=VG1}
 C {lab_pin.sym} 1780 -460 0 0 {name=l46 lab=VG1}
 C {lab_pin.sym} 1820 -490 0 1 {name=l47 lab=VREF}
 C {lab_pin.sym} 1820 -460 0 1 {name=l48 lab=AN}
 T {unit left on in EMG, near M3 density} 1860 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M5B l=0.5u w=126u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M5B l=0.5u w=27u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l49 lab=VG1}
 C {lab_pin.sym} 1780 -300 0 0 {name=l50 lab=VG1}
 C {lab_pin.sym} 1820 -330 0 1 {name=l51 lab=S5}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 1780 -140 0 0 {name=l54 lab=EMG}
 C {lab_pin.sym} 1820 -170 0 1 {name=l55 lab=VREF}
 C {lab_pin.sym} 1820 -140 0 1 {name=l56 lab=VREF}
 T {under 1 mV drop at 11 nA} 1860 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -460 0 0 {name=M6A l=0.5u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -460 0 0 {name=M6A l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -430 0 1 {name=l57 lab=VG2}
 C {lab_pin.sym} 2280 -460 0 0 {name=l58 lab=VG2}
 C {lab_pin.sym} 2320 -490 0 1 {name=l59 lab=VREF}
 C {lab_pin.sym} 2320 -460 0 1 {name=l60 lab=AP}
 T {matches M5A} 2360 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M6B l=0.5u w=126u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M6B l=0.5u w=27u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -270 0 1 {name=l61 lab=VG2}
 C {lab_pin.sym} 2280 -300 0 0 {name=l62 lab=VG2}
 C {lab_pin.sym} 2320 -330 0 1 {name=l63 lab=S6}
@@ -123,25 +123,25 @@ C {lab_pin.sym} 2280 -140 0 0 {name=l66 lab=EMG}
 C {lab_pin.sym} 2320 -170 0 1 {name=l67 lab=VREF}
 C {lab_pin.sym} 2320 -140 0 1 {name=l68 lab=VREF}
 T {matches SW5} 2360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 20 0 0 {name=M7 l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 20 0 0 {name=M7 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -10 0 1 {name=l69 lab=VG1}
 C {lab_pin.sym} 1780 20 0 0 {name=l70 lab=NBF}
 C {lab_pin.sym} 1820 50 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1820 20 0 1 {name=l72 lab=VSS}
 T {fixed part of Ia, 2 NBF units} 1860 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 20 0 0 {name=M8 l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 20 0 0 {name=M8 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -10 0 1 {name=l73 lab=VG2}
 C {lab_pin.sym} 2280 20 0 0 {name=l74 lab=NBF}
 C {lab_pin.sym} 2320 50 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2320 20 0 1 {name=l76 lab=VSS}
 T {matches M7} 2360 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 180 0 0 {name=MQM1 l=8u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 180 0 0 {name=MQM1 l=8u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 150 0 1 {name=l77 lab=VG1}
 C {lab_pin.sym} 1780 180 0 0 {name=l78 lab=QD1}
 C {lab_pin.sym} 1820 210 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1820 180 0 1 {name=l80 lab=VSS}
 T {steered part of Ia, ten times the correction pair's share} 1860 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 180 0 0 {name=MQM2 l=8u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 180 0 0 {name=MQM2 l=8u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 150 0 1 {name=l81 lab=VG2}
 C {lab_pin.sym} 2280 180 0 0 {name=l82 lab=QD2}
 C {lab_pin.sym} 2320 210 0 1 {name=l83 lab=VSS}
