@@ -74,6 +74,58 @@ Reference buffer mirror
    The follower's NMOS mirror is 0.15/200 um, because wider lv NMOS show an
    Early voltage near 1 V in weak inversion.
 
+DC servo
+--------
+
+The figures below come from ``signoff sim sim/servo.toml servo_block`` at
+each corner.
+
+Servo resistor well
+   A floating well on R_s, as in ``pseudo_res``, passes its substrate
+   junction current, tenths of a pA at 70 C, through half of R_s and would put
+   tens of mV on OTAO. The four R_s devices share one well on VREF instead,
+   and each device has its gate on its own outer terminal, so that the element
+   still saturates alike in both directions.
+
+Operating point at slow_cold
+   R_s is 330 Tohm at slow_cold. With the diode-connected form of the
+   pseudo-resistor, Newton did not settle the integrator nodes within the
+   configuration's reltol there, and gmin and source stepping failed as well.
+   Two such resistors alone needed between 6000 and 12000 Newton iterations.
+   With the gates on the outer terminals, gmin = 1e-20 and vntol = 1e-4 in the
+   bench, every corner and the bench's swing points converge by Newton. Swing
+   points beyond 200 mV still fail at slow_cold. The result also depends on
+   the MIM orientation: the Miller capacitors keep their top plate on VCM, and
+   moving it to the outputs broke slow_cold again.
+
+Common-mode loop
+   Two differential pairs comparing each output with VREF could not hold the
+   common mode at the 150 mV swing. At slow_cold the VREF-side device had to
+   carry its whole tail with Vgs below 180 mV, which the hv NMOS cannot do
+   without hundreds of um of gate on the outputs, and every ratio error
+   between the output source and its sink was magnified by the pairs'
+   saturation into 30 to 70 mV of common-mode shift at full swing. The outputs
+   are now averaged by hv pseudo-resistors with a MIM unit across each, and
+   compared with a replica network from VREF, so that the wells' leakage
+   cancels. A sink on each output takes the ratio errors, driven from the
+   high-impedance node VCM, and the loop is compensated by Miller capacitors
+   from the outputs to VCM.
+
+DC gain at 70 C
+   The averaging resistors load the outputs. At 20/1 um they held the DC gain
+   at fast_hot_low to 26 dB, which left 17 mV on OTAO at full swing. They
+   are 1/1 um now (7 Tohm at 27 C), and the output and load devices are 4 um
+   long, which gives 42 dB at fast_hot_low and 59 dB at tt.
+
+Servo noise
+   The integrator's own amplifier, at 7 pA per input device, puts about
+   25 uV/sqrt(Hz) on SERVOP - SERVON in band. With k = 0.1 that is about
+   30 uVrms referred to the channel input from 0.5 to 150 Hz at tt
+   (``servo_noise_uvrms``), against
+   the 3 uVrms that the noise table gives the servo, which counted R_s
+   alone. This is open: white noise falls only with the input pair's
+   current, and a tenfold cut needs about a hundred times the current.
+
 Simulation
 ----------
 
