@@ -32,7 +32,7 @@ test: netlist $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 tran: netlist
-	signoff sim signoff/exg_channel.toml tran --corner tt
+	signoff sim signoff/exg_channel.toml tran --corner tt --samples 0
 
 signoff: netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
