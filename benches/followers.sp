@@ -51,7 +51,7 @@ ibias_low vdd ibias_low 5n
 xbias_low vdd 0 ibias_low range nbf_low pbf_low nbr_low pbr_low emg_low ecg_low bias_fixture
 vin_low src_low 0 dc {vdd/2-0.075} ac 1
 rsrc_low src_low in_low 1meg
-xbuf_low vdd 0 in_low outa_low outa_low out_low pbr_low out_buf
+xbuf_low vdd 0 in_low outa_low outa_low out_low pbr_low ecg_low out_buf
 xcl0_low out_low 0 cap_cmim w=11.5u l=11.5u
 xcl1_low out_low 0 cap_cmim w=11.5u l=11.5u
 xcl2_low out_low 0 cap_cmim w=11.5u l=11.5u
@@ -70,7 +70,7 @@ ibias_mid vdd ibias_mid 5n
 xbias_mid vdd 0 ibias_mid range nbf_mid pbf_mid nbr_mid pbr_mid emg_mid ecg_mid bias_fixture
 vin_mid src_mid 0 dc {vdd/2} ac 1
 rsrc_mid src_mid in_mid 1meg
-xbuf_mid vdd 0 in_mid outa_mid outa_mid out_mid pbr_mid out_buf
+xbuf_mid vdd 0 in_mid outa_mid outa_mid out_mid pbr_mid ecg_mid out_buf
 xcl0_mid out_mid 0 cap_cmim w=11.5u l=11.5u
 xcl1_mid out_mid 0 cap_cmim w=11.5u l=11.5u
 xcl2_mid out_mid 0 cap_cmim w=11.5u l=11.5u
@@ -89,7 +89,7 @@ ibias_high vdd ibias_high 5n
 xbias_high vdd 0 ibias_high range nbf_high pbf_high nbr_high pbr_high emg_high ecg_high bias_fixture
 vin_high src_high 0 dc {vdd/2+0.075} ac 1
 rsrc_high src_high in_high 1meg
-xbuf_high vdd 0 in_high outa_high outa_high out_high pbr_high out_buf
+xbuf_high vdd 0 in_high outa_high outa_high out_high pbr_high ecg_high out_buf
 xcl0_high out_high 0 cap_cmim w=11.5u l=11.5u
 xcl1_high out_high 0 cap_cmim w=11.5u l=11.5u
 xcl2_high out_high 0 cap_cmim w=11.5u l=11.5u

@@ -16,7 +16,7 @@ rsn sn inn 1meg
 * the channel of exg_channel, with FB taken out of OTAO
 xbias vdd 0 ibias range nbf pbf nbr pbr emg ecg bias_gen
 xcore vdd 0 inp inn vref otao fb ap an pbr nbr nbf emg exg_core
-xbuf vdd 0 otao outa outa out pbr out_buf
+xbuf vdd 0 otao outa outa out pbr ecg out_buf
 xref vdd 0 vref vref nbf pbf vref_buf
 xadc out 0 cap_cmim w=36.5u l=36.5u
 * the cross-coupled pair also has a latched solution, so the operating point starts near the working one

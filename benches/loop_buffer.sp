@@ -1,4 +1,4 @@
-out_buf loop gain into the ADC load, closed-loop pole and supply current
+out_buf loop gain into the ADC load, closed-loop time constant and supply current
 
 * bias lines until bias_gen is connected, same port order as bias_gen
 .subckt bias_fixture VDD VSS IBIAS RANGE NBF PBF NBR PBR EMG ECG
@@ -22,7 +22,7 @@ xbias vdd 0 ibias range nbf pbf nbr pbr emg ecg bias_fixture
 * input held at VREF, supply current sensed at the cell
 vin in 0 dc {vdd/2} ac 0
 vsense vdd vdd_buf dc 0
-xdut vdd_buf 0 in fb outa out pbr out_buf
+xdut vdd_buf 0 in fb outa out pbr ecg out_buf
 
 * loop broken at OUTA to FB
 vinj fb outa dc 0 ac 1
@@ -73,5 +73,7 @@ let gain = mag(v(out))
 meas ac buf_gain_10hz find gain at=10
 let gain_3db = buf_gain_10hz/sqrt(2)
 meas ac buf_pole_hz when gain=gain_3db fall=1
+let tau_buf_us = 1e6/(2*pi*buf_pole_hz)
+echo "tau_buf_us = $&tau_buf_us"
 .endc
 .end

@@ -11,7 +11,7 @@ bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 xbias vdd 0 ibias range nbf pbf nbr pbr emg ecg bias_gen
 xref vdd 0 vref vref nbf pbf vref_buf
 xota vdd 0 ap an otao vref pbr nbr nbf emg epfp_ota
-xbuf vdd 0 otao outa outa out pbr out_buf
+xbuf vdd 0 otao outa outa out pbr ecg out_buf
 xadc out 0 cap_cmim w=36.5u l=36.5u
 
 * the pseudo-resistors close the DC loop, with ammeters for the input current

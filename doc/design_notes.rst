@@ -70,6 +70,19 @@ Output buffer input pair
    forward-biased by no more than that at 70 C. This is a change from the
    reviewed plan and is listed in the design review.
 
+Output buffer tail at 70 C
+   The ECG tail was cut to 0.4 nA so that the buffer's closed-loop time
+   constant into the 2 pF load reaches 242 us at tt. At ff and 70 C the
+   0.3/16 um lv NMOS of the mirror carries about 0.5 nA at zero Vgs, which is
+   more than either branch. With a 0.45 nA tail the diode M3 fell to 2 mV,
+   OUTA sat 100 mV below IN, the gain at 10 Hz fell to 0.88 and
+   ``buf_dev_pct`` reached 8.6% at fast_hot_low. No NMOS geometry lowers that floor enough (0.3/32 um still
+   carries 0.3 nA). ML, a PMOS held off with its gate on VDD, now adds its own
+   off current to the tail: 0.64 nA at ff and 70 C and 17 pA at tt. The gain
+   at 10 Hz is back to 0.98, and OUTA sits 38 mV below IN there (22 mV with
+   the former 2 nA tail). The fix relies on the PMOS leaking as much as the
+   NMOS, which the ff corner gives and a fast-N/slow-P corner would not.
+
 Reference buffer mirror
    The follower's NMOS mirror is 0.15/200 um, because wider lv NMOS show an
    Early voltage near 1 V in weak inversion.

@@ -4,6 +4,6 @@
 .subckt exg_channel VDD VSS INP INN OUT VREF IBIAS RANGE
 xbias VDD VSS IBIAS RANGE NBF PBF NBR PBR EMG ECG bias_gen
 xcore VDD VSS INP INN VREF OTAO OTAO AP AN PBR NBR NBF EMG exg_core
-xbuf VDD VSS OTAO OUTA OUTA OUT PBR out_buf
+xbuf VDD VSS OTAO OUTA OUTA OUT PBR ECG out_buf
 xref VDD VSS VREF VREF NBF PBF vref_buf
 .ends exg_channel

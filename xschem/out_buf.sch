@@ -11,12 +11,35 @@ C {ipin.sym} -700 -180 0 0 {name=p4 lab=FB}
 C {opin.sym} -660 -140 0 0 {name=p5 lab=OUTA}
 C {opin.sym} -660 -100 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -700 -60 0 0 {name=p7 lab=PBR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MT l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -700 -20 0 0 {name=p8 lab=ECG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -660 0 0 {name=ML l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -690 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 80 -660 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 120 -630 0 1 {name=l37 lab=TAIL}
+C {lab_pin.sym} 120 -660 0 1 {name=l38 lab=VDD}
+T {held off on purpose. M3 and M4 carry about 0.5 nA at zero vgs at ff and 70 C,
+and with less tail current than that the mirror collapses and OUTA falls away from IN.
+the off current of this device (0.64 nA there, 17 pA at tt) lifts the ecg tail above
+that floor. 4 um fingers, because wider single fingers leak less per um} 160 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -540 0 0 {name=MS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -570 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 80 -540 0 0 {name=l28 lab=ECG}
+C {lab_pin.sym} 120 -510 0 1 {name=l29 lab=SW}
+C {lab_pin.sym} 120 -540 0 1 {name=l30 lab=VDD}
+T {switch, on in emg. 1/2 drops about 1 mV there and leaks 50 pA into the ecg tail at 70 C} 160 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -420 0 0 {name=ME l=2u w=2.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -450 0 1 {name=l31 lab=SW}
+C {lab_pin.sym} 80 -420 0 0 {name=l32 lab=PBR}
+C {lab_pin.sym} 120 -390 0 1 {name=l33 lab=TAIL}
+C {lab_pin.sym} 120 -420 0 1 {name=l34 lab=VDD}
+T {four fingers like MT, emg only, 19 nA in all at tt} 160 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MT l=2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=PBR}
 C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VDD}
-T {tail, two PBR units: 2 nA ECG, 20 nA EMG, for a pole ten times the channel edge} 160 -310 0 0 0.2 0.2 {}
+T {tail, always on. 0.4 nA in ecg gives a closed-loop time constant
+near 250 us into the 2 pF load, which holds the ecg edge down} 160 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=M1 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} -20 -140 0 0 {name=l6 lab=IN}

@@ -62,7 +62,7 @@ make test    # builds a Python environment in build/venv and runs the tests
 |---|---|---|
 | `epfp_ota` | xschem | EPFP input stage, level-shift followers, aux amplifier, folded cascode output, cascode bias |
 | `pseudo_res` | xschem | 1 s |
-| `out_buf` | xschem | bulk-driven follower with its rppd isolation resistor |
+| `out_buf` | xschem | bulk-driven follower with a range-switched tail and its rppd isolation resistor |
 | `vref_buf` | xschem | diode divider and bulk-driven follower |
 | `bias_gen` | xschem | IBIAS input, unit mirrors, RANGE inverters, switched EMG branches |
 | `dc_servo` | xschem | fully differential integrator of OTAO against VREF through hv pseudo-resistors, with a common-mode loop on SERVOP and SERVON; not yet in `exg_channel` |
@@ -88,7 +88,7 @@ Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts
 | `ac` | midband gain, f_H, f_L | 2 s |
 | `noise` | input noise, each device group's share and the split into flicker, junction, thermal, gate and servo noise | 2 s |
 | `loop` | OTA loop gain by a loop break at FB | 2 s |
-| `loop_buffer` | output buffer loop into the ADC load | 1 s |
+| `loop_buffer` | output buffer loop into the ADC load, its closed-loop time constant and supply current | 1 s |
 | `loop_vref` | reference buffer loop | 1 s |
 | `power` | supply power from a transient | 20 s |
 | `tran` | whole channel, 1 mV at 40 Hz through 1 Mohm per input, 20 cycles | 221 s |
