@@ -12,7 +12,7 @@ xbias vdd 0 ibias range nbf pbf nbr pbr emg ecg bias_gen
 xref vdd 0 vref vref nbf pbf vref_buf
 xota vdd 0 ap an otao vref pbr nbr nbf pbf emg servop servon epfp_ota
 xservo vdd 0 otao vref servop servon pbf dc_servo
-xbuf vdd 0 otao outa outa out pbr out_buf
+xbuf vdd 0 otao outa outa out pbr ecg out_buf
 xadc out 0 cap_cmim w=36.5u l=36.5u
 
 * the pseudo-resistors close the DC loop, with ammeters for each well's net current
