@@ -1,7 +1,10 @@
 LAIMER-EXG OTA loop gain, broken at OTAO to FB by double injection
 .include $ROOT/spice/exg_core.spice
 * femtoampere currents need a matching absolute tolerance, or the time step collapses on the RANGE and IBIAS lines
-.options abstol=1e-15
+* the servo's integrator nodes and the input wells carry femtosiemens at slow_cold, where the
+* solver's own noise keeps Newton from meeting reltol = 1e-4 even from the solution, so the
+* operating point takes the usual reltol and a 100 uV voltage tolerance
+.options abstol=1e-15 reltol=1e-3 vntol=1e-4 gmin=1e-20
 .param mode=0
 
 vdd vdd 0 {vdd}
@@ -44,7 +47,8 @@ let loop_mag = mag(loop)
 let loop_phase = unwrap(ph(loop)) * 180 / pi
 meas ac crossover_hz when loop_mag=1 fall=1
 meas ac phase_deg find loop_phase at=crossover_hz
-let pm_deg = 180 + phase_deg
+* the unwrapped phase can start a turn off, so it is taken back into one turn below zero
+let pm_deg = 180 + phase_deg - 360 * ceil(phase_deg / 360)
 echo "pm_deg = $&pm_deg"
 echo "crossover_hz = $&crossover_hz"
 .endc

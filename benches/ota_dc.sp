@@ -1,7 +1,10 @@
 LAIMER-EXG EPFP OTA operating point in the channel's DC loop
 .include $ROOT/spice/exg_core.spice
 * femtoampere currents need a matching absolute tolerance, or the time step collapses on the RANGE and IBIAS lines
-.options abstol=1e-15
+* the servo's integrator nodes and the input wells carry femtosiemens at slow_cold, where the
+* solver's own noise keeps Newton from meeting reltol = 1e-4 even from the solution, so the
+* operating point takes the usual reltol and a 100 uV voltage tolerance
+.options abstol=1e-15 reltol=1e-3 vntol=1e-4 gmin=1e-20
 
 vdd vdd 0 {vdd}
 vrange rangesrc 0 {range*vdd}
@@ -26,9 +29,8 @@ xcaps vref vref ap an vref otao otao 0 exg_caps
 * the cross-coupled pair also has a latched solution, so the operating point starts near the working one
 .include $ROOT/benches/hints/ota.spice
 
-* holds a well 1 mV off its own level in the second operating point, open until then
-rforcep ap forcep 1e30
-vforcep forcep 0 0
+* current probe into the AP well for its conductance
+iprobe 0 ap dc 0 ac 1
 
 .control
 set num_threads=1
@@ -82,13 +84,9 @@ echo "offset_mv = $&offset_mv"
 echo "vref_error_mv = $&vref_error_mv"
 echo "servo_drive_mv = $&servo_mv"
 
-* conductance of the AP well: hold it 1 mV above its own level and read the change of its current
-let held = wp + 1m
-let free_current = i(vjp)
-alter vforcep dc = $&held
-alter rforcep r = 1
-op
-let well_g_ps = abs(i(vjp) - i(vforcep) - op1.free_current) / 1m * 1e12
+* conductance of the AP well at 10 uHz, where Cin's admittance is below a femtosiemens
+ac lin 1 10u 10u
+let well_g_ps = real(1 / v(ap)) * 1e12
 echo "well_g_ps = $&well_g_ps"
 .endc
 .end

@@ -1,7 +1,10 @@
 LAIMER-EXG channel supply power at rest
 .include $ROOT/spice/exg_channel.spice
 * femtoampere currents need a matching absolute tolerance, or the time step collapses on the RANGE and IBIAS lines
-.options abstol=1e-15
+* the servo's integrator nodes and the input wells carry femtosiemens at slow_cold, where the
+* solver's own noise keeps Newton from meeting reltol = 1e-4 even from the solution, so the
+* operating point takes the usual reltol and a 100 uV voltage tolerance
+.options abstol=1e-15 reltol=1e-3 vntol=1e-4 gmin=1e-20
 
 vdd vdd 0 {vdd}
 vrange rangesrc 0 {range*vdd}

@@ -1,7 +1,10 @@
 LAIMER-EXG whole channel, 1 mV at 40 Hz through 1 Mohm on each input
 .include $ROOT/spice/exg_channel.spice
 * femtoampere currents need a matching absolute tolerance, or the time step collapses on the RANGE and IBIAS lines
-.options abstol=1e-15
+* the servo's integrator nodes and the input wells carry femtosiemens at slow_cold, where the
+* solver's own noise keeps Newton from meeting reltol = 1e-4 even from the solution, so the
+* operating point takes the usual reltol and a 100 uV voltage tolerance
+.options abstol=1e-15 reltol=1e-3 vntol=1e-4 gmin=1e-20
 
 vdd vdd 0 {vdd}
 vrange rangesrc 0 {range*vdd}
@@ -23,7 +26,7 @@ set num_threads=1
 * Newton, with gmin and source stepping, and no settling transient, which can land in a false state
 optran 1 1 1 0 0 0
 save v(out)
-tran 50u 550m
+tran 50u 550m 0 100u
 * two cycles of lead-in, then twenty cycles
 linearize v(out)
 let t = time

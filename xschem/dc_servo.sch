@@ -13,25 +13,25 @@ C {opin.sym} -660 -100 0 0 {name=p6 lab=SERVON}
 C {ipin.sym} -700 -60 0 0 {name=p7 lab=PBF}
 T {SERVOP - SERVON falls while OTAO sits above VREF, and their mean is held at VREF} -700 -20 0 0 0.2 0.2 {}
 T {integrator resistors and capacitors} -40 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MRP1 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MRP1 l=2.7u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 1 {name=l1 lab=OTAO}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 lab=OTAO}
 C {lab_pin.sym} 20 -450 0 1 {name=l3 lab=RMP}
 C {lab_pin.sym} 20 -480 0 1 {name=l4 lab=VREF}
 T {R_s with MRP2, 10 Tohm at 27 C; each gate on its own outer end} 60 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -320 0 0 {name=MRP2 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -320 0 0 {name=MRP2 l=2.7u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l5 lab=XP}
 C {lab_pin.sym} -20 -320 0 0 {name=l6 lab=XP}
 C {lab_pin.sym} 20 -290 0 1 {name=l7 lab=RMP}
 C {lab_pin.sym} 20 -320 0 1 {name=l8 lab=VREF}
 T {mirror image of MRP1} 60 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MRN1 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=MRN1 l=2.7u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l9 lab=VREF}
 C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=VREF}
 C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=RMN}
 C {lab_pin.sym} 20 -160 0 1 {name=l12 lab=VREF}
 T {R_s from VREF, matched to MRP1} 60 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MRN2 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MRN2 l=2.7u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l13 lab=XN}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=XN}
 C {lab_pin.sym} 20 30 0 1 {name=l15 lab=RMN}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 120 350 0 1 {name=l24 lab=XN}
 T {bottom plates on XP and XN: the model puts its 55 mohm resistor on the
 top plate, which leaves a high-impedance node ill-conditioned in the operating point} -40 380 0 0 0.2 0.2 {}
 T {first stage} 960 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -480 0 0 {name=MT l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -480 0 0 {name=MT l=30u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -510 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 980 -480 0 0 {name=l26 lab=PBF}
 C {lab_pin.sym} 1020 -450 0 1 {name=l27 lab=T}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1420 30 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l52 lab=VSS}
 T {matches MX1} 1460 -10 0 0 0.2 0.2 {}
 T {output stage} 1960 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MSP l=30u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MSP l=30u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -510 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1980 -480 0 0 {name=l54 lab=PBF}
 C {lab_pin.sym} 2020 -450 0 1 {name=l55 lab=SERVOP}
@@ -120,7 +120,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CCP model=cap_cmim w=11.5u l=11.5u m
 C {lab_pin.sym} 2000 -30 0 1 {name=l65 lab=D2}
 C {lab_pin.sym} 2000 30 0 1 {name=l66 lab=SERVOP}
 T {Miller, one unit: the DM crossover stays below the output pole} 2040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -480 0 0 {name=MSN l=30u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -480 0 0 {name=MSN l=30u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -510 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2380 -480 0 0 {name=l68 lab=PBF}
 C {lab_pin.sym} 2420 -450 0 1 {name=l69 lab=SERVON}
