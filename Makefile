@@ -6,8 +6,13 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := sim/crossings.toml
 
-.PHONY: all netlist generated test tran signoff powerup clean
+# a subset by hand, as in make crossings BENCHES=tran CORNERS=sf_hot
+BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
+CORNERS ?=
+
+.PHONY: all netlist generated test tran signoff powerup crossings clean
 
 all: netlist
 
@@ -38,7 +43,22 @@ signoff: netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 powerup: netlist
-	signoff sim sim/powerup.toml powerup --corner tt --at range=0,1
+	@mkdir -p build/powerup
+	@status=0; \
+	signoff sim sim/powerup.toml powerup --samples 0 -j 2 --at range=0,1 $(if $(CORNERS),--corner $(CORNERS)) \
+	  --out build/powerup/runs > build/powerup/summary.txt 2>&1 || status=1; \
+	cat build/powerup/summary.txt; exit $$status
+
+# a bench is run in both ranges when its deck reads the range parameter
+crossings: netlist
+	@mkdir -p build/crossings
+	@: > build/crossings/summary.txt; status=0; \
+	for bench in $(BENCHES); do \
+	  ranges=; grep -q '{[^}]*range' benches/$$bench.sp && ranges='--at range=0,1'; \
+	  signoff sim $(CROSSINGS) $$bench --samples 0 -j 2 $$ranges $(if $(CORNERS),--corner $(CORNERS)) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
+	  tee -a build/crossings/summary.txt < build/crossings/$$bench.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build

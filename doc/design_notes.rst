@@ -357,3 +357,190 @@ From tt to fast_hot the junction term grows 12 times in amplitude, but in
 this cut flicker still leads at 70 C, because with f_L at 17 Hz the gain at
 the bottom of the ECG band collapses and the OTA's low-frequency noise is
 referred to the input through it.
+
+Corner crossings and power-up
+-----------------------------
+
+Two make targets run benches outside CI, at corners that the channel's
+configuration does not hold. ``make crossings`` runs every bench of
+``sim/crossings.toml`` at each of its corners with ``--samples 0``, in both
+ranges where the deck reads the range parameter, and writes what each run
+printed to ``build/crossings/summary.txt``. A failed run makes the target
+fail once every run is done. ``BENCHES`` and ``CORNERS`` on the make command
+line narrow it. ``make powerup`` runs the power-up bench of
+``sim/powerup.toml`` at tt, slow_cold and fast_hot in both ranges and writes
+``build/powerup/summary.txt``.
+
+The crossings take the process corners to the other ends of supply and
+temperature, and swap the passives against slow_cold and fast_hot_low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Resistors
+     - MIM
+   * - slow_hot_high
+     - ss
+     - 0.7 V
+     - 70 C
+     - typ
+     - typ
+   * - fast_cold_low
+     - ff
+     - 0.55 V
+     - 0 C
+     - typ
+     - typ
+   * - sf_cold, sf_hot
+     - sf
+     - 0.55 V
+     - 0 C, 70 C
+     - typ
+     - typ
+   * - fs_cold, fs_hot
+     - fs
+     - 0.55 V
+     - 0 C, 70 C
+     - typ
+     - typ
+   * - slow_cold_swapped
+     - ss
+     - 0.55 V
+     - 0 C
+     - bcs
+     - wcs
+   * - fast_hot_low_swapped
+     - ff
+     - 0.55 V
+     - 70 C
+     - wcs
+     - bcs
+
+The figures below come from ``make crossings BENCHES="ota_dc followers
+pseudo_res"``, which ran each of those benches at every corner. ``ota_dc``
+found no operating point at fs_cold and slow_cold_swapped in either range:
+Newton, gmin and source stepping and the settling transient all failed, as at
+slow_cold. Both corners have slow PMOS at 0 C. Against the channel's rows,
+the junction current misses at every 70 C corner, the pseudo-resistance at
+fast_cold_low, sf_hot, fs_hot and fast_hot_low_swapped, and vsd_m1 in ECG at
+sf_cold, sf_hot and fast_hot_low_swapped. Both followers hold their gain
+within 1.9% at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pseudo_res
+     - vsd_m1_ut
+     - tail_ut
+     - vsd_m5_ut
+     - junction_fa
+     - offset_mv
+     - buf_dev_pct
+     - ref_dev_pct
+   * - slow_hot_high
+     - 1.99 Tohm
+     - 4.12, 5.50
+     - 7.86, 6.33
+     - 3.03, 5.78
+     - 46.6, 21.1
+     - 133.4, 36.4
+     - 0.11, 0.10
+     - 0.86, 0.97
+   * - fast_cold_low
+     - 0.85 Tohm
+     - 5.05, 6.44
+     - 6.96, 5.45
+     - 4.30, 7.08
+     - 3.9, 1.6
+     - 0.13, 0.05
+     - 0.09, 0.35
+     - 0.05, 0.40
+   * - sf_cold
+     - 3.49 Tohm
+     - 3.85, 5.26
+     - 8.20, 6.57
+     - 5.20, 7.90
+     - 6.1, 4.3
+     - -0.28, 0.06
+     - 0.13, 0.61
+     - 0.08, 0.55
+   * - sf_hot
+     - 0.12 Tohm
+     - 2.88, 4.14
+     - 7.04, 5.28
+     - 1.00, 3.33
+     - 188, 388
+     - -6.6, -81.3
+     - 0.37, 1.14
+     - 0.85, 1.07
+   * - fs_cold
+     - 31.1 Tohm
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - 0.28, 1.06
+     - 0.38, 0.75
+   * - fs_hot
+     - 0.92 Tohm
+     - 5.24, 6.66
+     - 4.42, 2.78
+     - 2.60, 5.26
+     - 30.9, 30.2
+     - 31.9, -12.1
+     - 0.35, 0.66
+     - 0.52, 1.01
+   * - slow_cold_swapped
+     - 110 Tohm
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - 0.46, 0.99
+     - 0.57, 0.57
+   * - fast_hot_low_swapped
+     - 0.038 Tohm
+     - 3.71, 5.04
+     - 6.38, 4.36
+     - 0.70, 2.86
+     - 1134, 150
+     - 33.6, 0.93
+     - 0.14, 0.20
+     - 1.67, 1.85
+
+Each pair is ECG, then EMG. ``pseudo_res`` has no range.
+
+``tran`` was run at one crossing alone, with ``make crossings BENCHES=tran
+CORNERS=sf_cold``. It gave 33.33 dB in ECG and 33.51 dB in EMG, and took
+about 20 s for both ranges.
+
+``make powerup CORNERS=tt`` gave the figures below. The settling band is
+1 mV about the mean of the last second before each edge, so a settling time
+near 19.9 s means that OTAO did not settle inside the 20 s window. slow_cold
+and fast_hot have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - Starts in ECG
+     - Starts in EMG
+   * - OTAO settling after the VDD ramp
+     - 2.14 s
+     - 1.18 s
+   * - OTAO settling after RANGE flips
+     - 1.87 s
+     - 1.84 s
+   * - VREF settling after the VDD ramp
+     - 1 ms
+     - 1 ms
+   * - OTAO less VREF before the flip
+     - -7.6 mV
+     - 0.0 mV

@@ -54,7 +54,12 @@ make tran    # netlists every cell and runs the whole-channel transient at tt, p
 make test    # builds a Python environment in build/venv and runs the tests
 ```
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`. `make powerup` runs the power-up and RANGE-step bench at tt in both ranges, outside CI. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+`make signoff` runs `signoff run` on each configuration in `signoff/`. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+
+Two targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
+
+- `make powerup` runs the power-up and RANGE-step bench of `sim/powerup.toml` at tt, slow_cold and fast_hot in both ranges, and writes `build/powerup/summary.txt`.
+- `make crossings` runs every bench of `sim/crossings.toml` at its eight crossing corners without mismatch samples, and writes `build/crossings/summary.txt`. It fails if any run failed.
 
 ## Cells
 
