@@ -25,9 +25,10 @@ set num_threads=1
 optran 1 1 1 1m 20 0
 save v(out)
 op
-ac dec 40 0.1m 100k
+ac dec 40 0.01 100k
 let gain = vdb(out)
-meas ac gain_db max gain
+* band maximum from 0.1 Hz up, so that a peak at the low edge shows
+meas ac gain_db max gain from=0.1 to=100k
 let edge = gain_db - 3
 meas ac fl_hz when gain=edge rise=1
 meas ac fh_hz when gain=edge fall=last

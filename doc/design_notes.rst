@@ -523,8 +523,8 @@ about 20 s for both ranges.
 
 ``make powerup CORNERS=tt`` gave the figures below. The settling band is
 1 mV about the mean of the last second before each edge, so a settling time
-near 19.9 s means that OTAO did not settle inside the 20 s window. slow_cold
-and fast_hot have not been run yet.
+near 19.9 s means that OTAO did not settle inside the 20 s window. The figures
+are the first cut's, without the servo, which is not in the channel yet.
 
 .. list-table::
    :header-rows: 1
@@ -544,3 +544,244 @@ and fast_hot have not been run yet.
    * - OTAO less VREF before the flip
      - -7.6 mV
      - 0.0 mV
+
+Second revision: measurements and attempts
+-------------------------------------------
+
+The second revision of the plan replaces the pseudo-resistors, triples Cin,
+closes a DC servo around the OTA and gives the input wells and the aux chain
+new rules. Its parts were first put together in a trial build of the channel:
+the ``dc_servo`` cell of this revision, hv pseudo-resistors, Cin of 100 units
+and Cf of 2, and an OTA with a servo correction stage. That build is not in
+this revision, because it loses fh_emg, a row the first cut meets at every
+corner (see the last item). Unless a run says otherwise, the figures below
+come from that trial build, on the schematic, with the command named.
+
+hv pseudo-resistor
+   Two series sg13_hv_pmos of 0.3/20 um give 157 Tohm at tt and 3.3 Tohm at
+   fast_hot and fast_hot_low (``signoff sim signoff/exg_channel.toml
+   pseudo_res``). At slow_cold the figure, about 300 Tohm, is at the solver's
+   resolution. The shared well must sit on the driven terminal: on the middle
+   node, its substrate junction (the kit's ddnwpsub, about 5 by 44 um) pulls
+   that node away and R falls to 18 Tohm at tt and 0.08 Tohm at fast_hot
+   (single-device deck, tt and ff models).
+
+Substrate junction of a well
+   signoff's list of kit devices holds ``isolbox`` but not ``ddnwpsub``, so a
+   schematic that names ``ddnwpsub`` cannot be run. The trial build carries
+   each input well's junction as the kit's ``isolbox`` with its p-well
+   terminal tied to the well, which shorts the isolbox's own p-well diode and
+   leaves exactly its ddnwpsub diode. A 30 by 30 um junction passes 1.3 fA at
+   slow_cold, 8.2 fA at tt and 2.7 pA at fast_hot at 0.3 V.
+
+Input wells
+   Diffusion leakage of an sg13_lv_pmos at fast_hot, both diffusions of a
+   100 um device, gate on the diffusions, well at 0.3 V: 110 fA per um at
+   50 mV reverse, 360 fA per um at 200 mV and 530 fA per um at 300 mV. At
+   tt the same device passes 1.3 fA per um at 50 mV. In the OTA the well
+   settles where the forward-biased diffusions (M1's source, 3 to 5 UT above
+   the well) return the reverse leakage of the low diffusions (the fold
+   node F and the aux node VG, 7 to 8 UT below it). The well's conductance is
+   then about that leakage over UT, three to four times the zero-bias
+   2.5 pS per um that the plan assumed. Measured with ``ota_dc``'s well_g_ps
+   on the trial build (ECG, then EMG):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Width per well (M1, M3 or M4, M5 or M6)
+        - tt
+        - fast_hot
+      * - 350 um (60, 150, 140)
+        - 35, 47 pS
+        - 2.43, 2.90 nS
+      * - 230 um (60, 100, 70)
+        -
+        - 1.67, 2.03 nS
+      * - 190 um (100, 60, 30, with Ia at 6 nA)
+        - 19, 23 pS
+        - 1.31, 1.59 nS
+
+   The 0.6 nS that keeps the input's own corner at 5 Hz would need about
+   40 um of low diffusion (F and VG) per well, which M3's W/L for the
+   slow_cold window does not allow. With the 190 um well and Cin = 20 pF the
+   input's own corner at fast_hot is 10 to 13 Hz, so f_L at 70 C is at least
+   that, and the servo, which must cross at twice the corner, puts the
+   channel's high-pass near 25 Hz. The junction shot noise of the 40 pA of
+   leakage, integrated by Cin above that corner, is about 13 uVrms over the
+   ECG band for both inputs. The fl row and the noise row at fast_hot and
+   fast_hot_low stay open on this analysis. With M1 at 100 um and M3 at
+   60 um the largest forward bias at fast_hot fell to 2.7 UT in ECG and
+   3.5 UT in EMG, against 3.7 and 5.3 UT with the first cut's widths.
+
+Aux levels, measured
+   Vsg of M3 (150/0.5 um, bulk on source, Vsd 0.1 V) at the ECG current of
+   12 nA and the EMG current of 120 nA, single-device deck with the corner's
+   models, replaces the plan's estimates. X's window is bounded below by
+   VG at 4 UT plus Vsg(M3) and by M3's own saturation (F at about 3.5 UT plus
+   4 UT), and above by VDD less the tail's and M1's 4 UT each:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Vsg(M3) ECG
+        - Vsg(M3) EMG
+        - X at least, ECG
+        - X at least, EMG
+        - X at most
+      * - slow_cold
+        - 196 mV
+        - 263 mV
+        - 290 mV
+        - 357 mV
+        - 362 mV
+      * - tt
+        - 107 mV
+        - 182 mV
+        - 211 mV
+        - 286 mV
+        - 393 mV
+      * - fast_hot
+        - -13 mV
+        - 74 mV
+        - 205 mV
+        - 205 mV
+        - 464 mV
+      * - fast_hot_low
+        - -13 mV
+        - 74 mV
+        - 205 mV
+        - 205 mV
+        - 314 mV
+
+   At fast_hot the lower edge is M3's saturation, not the VG floor, which the
+   plan's table leaves out.
+
+Aux chain, attempts
+   The aux chain misses at slow_cold, where VG falls to 23 mV in ECG and
+   9 mV in EMG after a 100 s power-up transient of the trial build, and at
+   fast_hot, where Vsd(M5) is 1.0 UT in ECG (``ota_dc``). Three attempts
+   were run on a scratch copy of the OTA with ideal drives where named:
+
+   1. The plan's fix, aux sources at a replica Vsg of M3 above the VG floor,
+      puts X at the floor plus Vsg(M3). At fast_hot in ECG that is about
+      105 mV, while M3's saturation needs 205 mV, so M3 runs near 0.5 UT in
+      triode. A level shift from M5's drain to its gate cannot help either:
+      it must vanish at slow_cold, where VG has no room below it, and exceed
+      4 UT less Vsg(M5) at fast_hot, while any shift built from a device
+      threshold is largest at slow_cold.
+   2. Aux sources at an ideal VDD less a fixed number of UT, with M5 and M6
+      at 40/10 um (Vsg above 4 UT at fast_hot): with 6.5 UT in ECG and 3 UT
+      more in EMG, the tail held 4.1 to 7.0 UT and Vsd(M5) 4.7 UT or more at
+      tt, fast_hot and fast_hot_low, but Vsd(M1) fell to 3.5 UT in ECG at
+      fast_hot, and slow_cold gave no operating point.
+   3. A tail headroom loop (a self-cascode reference 5.4 to 5.9 UT below VDD,
+      a current comparator on the tail node and an NMOS follower driving the
+      aux sources) held the tail at 5.7 to 6.3 UT at tt, fast_hot and
+      fast_hot_low in both ranges. At slow_cold the window closes anyway:
+      Vsd(M1) reaches 6.3 UT in ECG and 7.5 UT in EMG there against 3.1 to
+      4.4 UT in ECG at 70 C, so X is pushed down until VG reaches 0.
+      Resizing the followers from 45/1 to 5/5 and 100/0.5 um shifted Vsd(M1)
+      at every corner alike and left the 3.8 to 4 UT spread between
+      slow_cold and fast_hot, which comes from the NMOS follower's Vgs not
+      tracking M1's Vsg over temperature and process. The loop also has a
+      latched state with M3 off and the aux sources at their top, so it needs
+      a start-up provision.
+
+   The aux_diode, tail_headroom and vsd_m1 rows stay open. The next lever is
+   the level shift of the cross-coupling: a shift that tracks a PMOS Vsg, or
+   capacitive cross-coupling with a replica-biased gate, removes the 4 UT
+   spread that closes the slow_cold window.
+
+Servo in the channel
+   The correction stage of the trial build is a bulk-driven PMOS pair on
+   SERVOP and SERVON (2/1 um, each in its own well, gates on VSS) with a 2 nA
+   tail of two PBF units, whose drain currents go into NMOS diodes of
+   0.5/8 um and are mirrored ten times (5/8 um, 10 fingers) into the aux
+   diode nodes, with 2 nA of each aux sink (1/8 um, 2 fingers) left fixed.
+   With the servo closed the channel settles at tt, fast_hot and
+   fast_hot_low with OTAO within 0.06 mV of VREF and a servo drive of 7 mV
+   or less (``ota_dc``). ``ac`` at tt gave 33.99 dB, f_L 0.28 Hz and f_H
+   236 Hz in ECG, and in EMG a 33.3 dB midband with a 34.93 dB peak at
+   0.5 Hz and f_H 1338 Hz, with CL at 28 units. The OTA loop's margin was
+   96 degrees in ECG and 112 in EMG (``loop``). At fast_hot the band maximum
+   reached 36 to 38 dB, with the measured edges pulled to 30 to 40 Hz,
+   because the wells' 2.2 to 2.9 nS puts the input's own corner at 18 to
+   23 Hz, above the servo's crossover. The noise at tt was 121 uVrms in ECG,
+   77 uVrms of it from the correction stage, whose small mirror inputs are
+   multiplied tenfold into the aux nodes, and 477 uVrms at fast_hot with
+   209 uVrms from the servo (``noise``). The correction stage must gain less
+   and carry more area, and the servo must cross at twice the input's corner
+   at every corner, before it goes into the channel.
+
+Upper edge with Cin at 20 pF
+   With the 1 Mohm source on each input the edges at tt, for CL of 14, 20 and
+   28 units, were 418, 315 and 236 Hz in ECG and 2009, 1655 and 1338 Hz in
+   EMG (``ac``). The ECG time constant is about 89 us plus 20.9 us per unit
+   and the EMG one 39 us plus 2.86 us per unit, so no CL meets both edges
+   even at tt. The fixed parts are R Cin (20 us) and the output buffer
+   (69 us in ECG, 7 us in EMG). Without the source resistance the EMG edge is
+   1855 Hz and the ECG edge 244 Hz at CL of 28 units, so the source adds
+   33 us in EMG and 22 us in ECG. A slower buffer in ECG alone adds to the
+   ECG time constant without touching EMG, and is the lever being sized.
+
+Operating point without hints, attempts
+   With hints on every main node, typed out from the end of a settled
+   power-up transient at tt, Newton alone (no settling transient) found the
+   operating point of the trial build at tt, fast_hot and fast_hot_low in
+   both ranges. Without hints, or at slow_cold with any start, it did not:
+
+   1. Options: gmin of 1e-12, 1e-13 and 1e-20, reltol of 1e-3, vntol of
+      1e-4 and 1e-9, abstol from 1e-15 to 1e-12, itl1 of 10000, pivtol and
+      pivrel, and fixed gmin and source ladders of 100 and 200 steps. None
+      made every case converge, and reltol of 1e-3 was the only one that
+      helped at all.
+   2. Hints on the nodes with a second solution only (the tail node, X, the
+      wells and OTAO, alone and together): most cases still failed.
+   3. Hints from the settled slow_cold solution itself at slow_cold: Newton
+      and gmin stepping failed from the solution, and the settling
+      transient failed with "timestep too small", while a power-up transient
+      with a 1 ms supply ramp settled there in 100 s of simulated time in
+      3 s of CPU.
+
+   The operating point by Newton at every corner and sample stays open until
+   the aux chain holds its levels at slow_cold, where VG near 0 leaves the
+   aux sinks in deep triode.
+
+Trial build, why it is not in this revision
+   The first cut meets fh_emg at every corner, slow_cold through its settling
+   transient. The trial build finds no operating point at slow_cold by any
+   method, and its servo peaking at 70 C pulls the measured EMG edge to
+   40 Hz, so fh_emg would be lost. Its cells and benches are described above
+   so that the next revision can be rebuilt from them.
+
+``make powerup CORNERS=slow_cold`` and ``make powerup CORNERS=fast_hot``
+gave the figures below. At fast_hot the run that starts in ECG stopped with
+"timestep too small" on the RANGE node at the 20 s step, so it has no figures.
+After the step to ECG at fast_hot, OTAO sits 67 mV from VREF, from the
+junction current through the lv pseudo-resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, start
+     - OTAO after the VDD ramp
+     - OTAO after RANGE flips
+     - OTAO less VREF before and after the flip
+   * - slow_cold, ECG
+     - 9.72 s
+     - 17.37 s
+     - 5.0 mV, 9.5 mV
+   * - slow_cold, EMG
+     - 17.65 s
+     - 6.07 s
+     - 6.9 mV, 8.9 mV
+   * - fast_hot, ECG
+     - failed
+     - failed
+     -
+   * - fast_hot, EMG
+     - 0.024 s
+     - 0.088 s
+     - 1.3 mV, 67.0 mV

@@ -149,6 +149,8 @@ Second review
 -------------
 
 Four further cases were found by reading the plan against the specification.
+They are numbered S1 to S4 here, because the review of the first cut below
+uses the plan review's own numbers and takes them up.
 Each was checked by the shortest simulation that shows it, on the schematic
 at the corner named.
 
@@ -161,7 +163,7 @@ at the corner named.
      - Severity
      - Fix
      - Covered by
-   * - 15
+   * - S1
      - The diode-connected aux inputs M5 and M6 have Vsd = Vsg, which the
        Vsg spread over process, temperature and range drives towards zero. At
        fast_hot ECG, Vsd(M5) is 0.67 UT (``ota_dc``), the aux gain collapses
@@ -174,7 +176,7 @@ at the corner named.
        planned for the corner work.
      - ``ota_dc`` vsd_m5_ut, row aux_diode (4 UT or more); ``gm``
        gm_error_pct, row gm_model
-   * - 16
+   * - S2
      - The follower-coupled input stage cannot meet the ECG noise limit
        within both power limits. At tt the channel gives 58.1 uVrms against
        20 uVrms, dominated by flicker noise of the pair, followers and aux.
@@ -182,14 +184,14 @@ at the corner named.
      - Open. Capacitive cross-coupling, which also removes the followers'
        current, is the next lever, with the budgets redone for it.
      - ``noise`` vn_uvrms and each group's share, locked row noise_ecg
-   * - 17
+   * - S3
      - Vsd(M1) is a PMOS level less an NMOS level, so a wafer with skewed
        P and N devices moves it where no tt, ss or ff corner looks.
      - high
      - Open. Not yet simulated; skewed corners at 0.55 V, 0 C and 70 C are
        to be added as rows.
      - pending item skewed_corners
-   * - 18
+   * - S4
      - The junction current's conductance raises the DC gain from the OTA
        input to OTAO above one, so the OTA offset grows at OTAO and the swing
        budget at fast_hot_low fails. At tt ECG OTAO already sits 7.6 mV
@@ -199,3 +201,126 @@ at the corner named.
        fast_hot_low.
      - ``ota_dc`` offset_mv, row otao_offset (3 sigma within 18 mV at
        fast_hot_low)
+
+Review of the first cut
+-----------------------
+
+The first cut was measured as a netlist at every corner, and the plan's second
+revision carries the fixes. The rows keep the review's numbers. Where a fix of
+the plan's turned out wrong, the row says so and names the fix taken instead.
+Figures come from the runs named in the design notes (section Second revision:
+measurements and attempts), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 15
+     - The input wells leak a conductance (37 pS at tt), far above the
+       pseudo-resistor's, so the DC gain from the OTA offset to OTAO is about
+       100 at tt and over 1000 at 70 C, and mismatch samples end at a rail.
+     - high
+     - DC servo inside the OTA, hv pseudo-resistors, well widths counted.
+       The servo and the hv pseudo-resistors were run in a trial build at
+       tt, fast_hot and fast_hot_low, where OTAO held within 0.06 mV of VREF.
+       Open until slow_cold works (design notes, operating point without
+       hints).
+     - ``ota_dc`` offset_mv, row otao_offset; locked row function_mismatch;
+       ``servo`` bench, not built yet
+   * - 16
+     - The aux diodes leave saturation hot (0.67 UT at fast_hot ECG) and let
+       VG collapse cold (35 mV ECG, 1 mV EMG at slow_cold).
+     - high
+     - The level shift from M5's drain to its gate does not fit: it must
+       vanish at slow_cold and exceed 4 UT less Vsg(M5) at fast_hot, while a
+       threshold-based shift is largest at slow_cold. A denser M5 keeps its
+       Vsd above 4 UT instead, and the aux sources must then follow the top
+       of the stack. Three attempts are recorded; open.
+     - ``ota_dc`` vsd_m5_ut, tail_ut, vsd_m1_ut; rows aux_diode,
+       tail_headroom, vsd_m1
+   * - 17
+     - Flicker and junction noise, not thermal noise, set the noise row
+       (58.1 uVrms at tt, 49.5 of it flicker).
+     - high
+     - ``noise`` prints flicker, junction, thermal, gate and servo noise
+       apart. Flicker area and Cin of 20 pF are open; a trial correction
+       stage added 77 uVrms and must be redesigned before it lands.
+     - ``noise`` vn_flicker_uvrms and the other kinds, locked row noise_ecg
+   * - 18
+     - The lv pseudo-resistor falls to 0.038 Tohm at fast_hot.
+     - high
+     - Two series sg13_hv_pmos of 0.3/20 um, 157 Tohm at tt and 3.3 Tohm at
+       fast_hot, with the shared well on the driven terminal. Trial build
+       only; the first cut keeps the lv devices until the servo lands,
+       because without it OTAO rails.
+     - ``pseudo_res`` r_tohm, row pseudo_resistance; ``ac`` fl_hz, row fl
+   * - 19
+     - Newton needs a hint on every node, and slow_cold finds no operating
+       point.
+     - high
+     - Open. Benches without hints and at slow_cold fail by Newton and by
+       the settling transient; the attempts are recorded. Hints stay on
+       every node of the first cut.
+     - pending item newton
+   * - 20
+     - R Cin adds to the loop's time constant, so the EMG edge falls short
+       with Cin of 30 pF.
+     - high
+     - Cin 20 pF and Cf 400 fF as planned. With them no CL meets both edges
+       at tt (418 and 2009 Hz at 14 units, 315 and 1655 Hz at 20). A slower
+       output buffer in ECG alone is the lever being sized.
+     - ``ac`` fh_hz, rows fh_ecg and fh_emg
+   * - 21
+     - A servo crossing below the input's own corner closes a loop with two
+       integrators and peaks.
+     - high
+     - Servo crossing at twice the input's corner. In the trial build the
+       wells' 2.2 to 2.9 nS at fast_hot put the corner above the crossover
+       and the gain peaked at 36 to 38 dB; narrower wells and a faster servo
+       are needed together.
+     - ``loop_servo`` (not built yet); ``ac`` gain_db from 0.1 Hz, row gain
+   * - 22
+     - X cannot follow VREF by a fixed ratio over the corners.
+     - high
+     - The plan's replica of Vsg(M3) above the VG floor leaves M3 in triode
+       at fast_hot ECG (X near 105 mV against 205 mV for its saturation).
+       X must follow the top of the stack instead; a tail headroom loop held
+       the tail at 5.7 to 6.3 UT but the slow_cold window still closes
+       through Vsd(M1)'s spread. Open.
+     - ``ota_dc`` x_margin_ut and fwd_ut, in the trial build
+   * - 23
+     - Thin-oxide gate current on the servo's integrator node would move
+       OTAO by volts at tt.
+     - high
+     - Only hv gates, hv diffusions and MIM plates on the integrator nodes;
+       the node's leakage times R_s is 0.13 mV at slow_cold and 0.025 mV at
+       tt (``servo_block``).
+     - ``servo_block`` leak_mv at every corner
+   * - 24
+     - The servo's R_s is a noise source of its own.
+     - medium
+     - C_s of two units per side. The servo's amplifier, not R_s, dominates:
+       about 30 uVrms at the input at tt with k = 0.1 (``servo_block``), ten
+       times the budget. Open.
+     - ``noise`` vn_servo_uvrms
+   * - 25
+     - A weak-inversion steering pair cannot reach 20 mV of correction.
+     - high
+     - The trial correction stage uses a bulk-driven pair, whose low gain
+       spreads the input range about fivefold, instead of source
+       degeneration, which needs resistors of hundreds of Mohm that the kit
+       cannot give at these levels. Full scale not measured yet.
+     - ``servo`` bench, not built yet
+   * - 26
+     - The well budget, the slow_cold window and the flicker line pull M1
+       to M4 apart.
+     - high
+     - Measured: each 100 um of low diffusion adds about 1 nS at fast_hot,
+       and M3 below about 100 um closes the slow_cold EMG window. Open, with
+       the noise row.
+     - ``ota_dc`` well_g_ps, in the trial build; ``noise``

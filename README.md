@@ -66,7 +66,7 @@ Two targets run outside CI. `CORNERS=` on the command line narrows either to som
 | Cell | Kind | Content |
 |---|---|---|
 | `epfp_ota` | xschem | EPFP input stage, level-shift followers, aux amplifier, folded cascode output, cascode bias |
-| `pseudo_res` | xschem | 1 s |
+| `pseudo_res` | xschem | two series lv PMOS of 0.15/20 um, diode-connected to their shared well in the middle |
 | `out_buf` | xschem | bulk-driven follower with its rppd isolation resistor |
 | `vref_buf` | xschem | diode divider and bulk-driven follower |
 | `bias_gen` | xschem | IBIAS input, unit mirrors, RANGE inverters, switched EMG branches |
