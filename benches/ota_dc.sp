@@ -22,6 +22,10 @@ vjn ann an 0
 * the capacitor array as in the channel, with the electrodes at VREF
 xcaps vref vref ap an vref otao otao 0 exg_caps
 
+* holds a well 1 mV off its own level in the second operating point, open until then
+rforcep ap forcep 1e30
+vforcep forcep 0 0
+
 * the cross-coupled pair also has a latched solution, so the operating point starts near the working one
 .include $ROOT/benches/hints/ota.spice
 
@@ -33,16 +37,33 @@ optran 1 1 1 1m 20 0
 op
 let ut = v(thermal)
 let t = v(xota.t)
-let side1 = t - v(xota.x1)
-let side2 = t - v(xota.x2)
-let vsd_m1_ut = (side1 + side2 - abs(side1 - side2)) / 2 / ut
+let x1 = v(xota.x1)
+let x2 = v(xota.x2)
+let vg1 = v(xota.vg1)
+let vg2 = v(xota.vg2)
+let f1 = v(xota.f1)
+let f2 = v(xota.f2)
+
+* levels of the stack
+let vsd_m1_ut = min(t - x1, t - x2) / ut
 let tail_ut = (v(vdd) - t) / ut
-let vg_mv = (v(xota.vg1) + v(xota.vg2) - abs(v(xota.vg1) - v(xota.vg2))) / 2 * 1000
-let vg_high = (v(xota.vg1) + v(xota.vg2) + abs(v(xota.vg1) - v(xota.vg2))) / 2
-let vsd_m5_ut = (v(vref) - vg_high) / ut
-let fold_ut = (v(xota.f1) + v(xota.f2) - abs(v(xota.f1) - v(xota.f2))) / 2 / ut
-let x_mv = (v(xota.x1) - v(vref)) * 1000
-let junction_fa = (abs(i(vjp)) + abs(i(vjn)) + abs(abs(i(vjp)) - abs(i(vjn)))) / 2 * 1e15
+let vg_mv = min(vg1, vg2) * 1000
+let vsd_m5_ut = min(v(vref) - vg1, v(vref) - vg2) / ut
+let fold_ut = min(f1, f2) / ut
+let x_mv = (x1 - v(vref)) * 1000
+
+* X's window: VG 4 UT above VSS, the tail and M1 each 4 UT, and M3 4 UT above its fold node
+let floor_ut = min(vg1, vg2) / ut - 4
+let top_ut = (v(vdd) - max(x1, x2)) / ut - 8
+let sat_ut = min(x1 - f1, x2 - f2) / ut - 4
+let x_margin_ut = min(min(floor_ut, top_ut), sat_ut)
+
+* largest forward bias of a diffusion in either input well
+let fwd_an = max(max(max(t, x1), max(x2, f2)), max(max(v(vref), v(xota.s5)), vg1)) - v(an)
+let fwd_ap = max(max(max(t, x2), max(x1, f1)), max(max(v(vref), v(xota.s6)), vg2)) - v(ap)
+let fwd_ut = max(fwd_an, fwd_ap) / ut
+
+let junction_fa = max(abs(i(vjp)), abs(i(vjn))) * 1e15
 let offset_mv = (v(otao) - v(vref)) * 1000
 let vref_error_mv = (v(vref) - v(vdd) / 2) * 1000
 echo "vsd_m1_ut = $&vsd_m1_ut"
@@ -51,8 +72,19 @@ echo "vg_mv = $&vg_mv"
 echo "vsd_m5_ut = $&vsd_m5_ut"
 echo "fold_ut = $&fold_ut"
 echo "x_mv = $&x_mv"
+echo "x_margin_ut = $&x_margin_ut"
+echo "fwd_ut = $&fwd_ut"
 echo "junction_fa = $&junction_fa"
 echo "offset_mv = $&offset_mv"
 echo "vref_error_mv = $&vref_error_mv"
+
+* conductance of the AP well: hold it 1 mV above its own level and read the change of its current
+let held = v(ap) + 1m
+let free_current = i(vjp)
+alter vforcep dc = $&held
+alter rforcep r = 1
+op
+let well_g_ps = abs(i(vjp) - i(vforcep) - op1.free_current) / 1m * 1e12
+echo "well_g_ps = $&well_g_ps"
 .endc
 .end
