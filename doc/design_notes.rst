@@ -785,3 +785,15 @@ junction current through the lv pseudo-resistor.
      - 0.024 s
      - 0.088 s
      - 1.3 mV, 67.0 mV
+
+Slower output buffer in ECG, not taken yet
+   A version of ``out_buf`` with a 0.4 nA tail in ECG and 19 nA in EMG (a
+   switched PBR group, and an off PMOS whose leakage keeps the tail above the
+   NMOS mirror's own leakage at 70 C) gave tau_buf of 242 us in ECG and
+   5.5 us in EMG at tt, with the buffer's margin at 89 degrees or more and
+   buf_dev_pct under 1% at the four corners (``loop_buffer``,
+   ``followers``). In the first-cut channel it moved the ECG edge at tt from
+   251 to 224 Hz and left the EMG edge at 2208 Hz, but slow_cold EMG then
+   found no operating point for ``ac``, where the first cut measures 2088 Hz,
+   so it waits for the operating point work. The off PMOS relies on PMOS and
+   NMOS leakage tracking, which a skewed corner does not give.
