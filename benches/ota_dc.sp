@@ -26,6 +26,10 @@ vjn ann an 0
 * the capacitor array as in the channel, with the electrodes at VREF
 xcaps vref vref ap an vref otao otao 0 exg_caps
 
+* holds a well 1 mV off its own level in the second operating point, open until then
+rforcep ap forcep 1e30
+vforcep forcep 0 0
+
 * the cross-coupled pair also has a latched solution, so the operating point starts near the working one
 .include $ROOT/benches/hints/ota.spice
 
@@ -61,10 +65,8 @@ let sat_ut = min(x1 - f1, x2 - f2) / ut - 4
 let x_margin_ut = min(min(floor_ut, top_ut), sat_ut)
 
 * largest forward bias of a diffusion in either input well
-let wn = v(an)
-let wp = v(ap)
-let fwd_an = max(max(max(t, x1), max(x2, f2)), max(max(v(vref), v(xota.s5)), vg1)) - wn
-let fwd_ap = max(max(max(t, x2), max(x1, f1)), max(max(v(vref), v(xota.s6)), vg2)) - wp
+let fwd_an = max(max(max(t, x1), max(x2, f2)), max(max(v(vref), v(xota.s5)), vg1)) - v(an)
+let fwd_ap = max(max(max(t, x2), max(x1, f1)), max(max(v(vref), v(xota.s6)), vg2)) - v(ap)
 let fwd_ut = max(fwd_an, fwd_ap) / ut
 
 let junction_fa = max(abs(i(vjp)), abs(i(vjn))) * 1e15

@@ -54,14 +54,19 @@ make tran    # netlists every cell and runs the whole-channel transient at tt, p
 make test    # builds a Python environment in build/venv and runs the tests
 ```
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`. `make powerup` runs the power-up and RANGE-step bench at tt in both ranges, outside CI. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+`make signoff` runs `signoff run` on each configuration in `signoff/`. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+
+Two targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
+
+- `make powerup` runs the power-up and RANGE-step bench of `sim/powerup.toml` at tt, slow_cold and fast_hot in both ranges, and writes `build/powerup/summary.txt`.
+- `make crossings` runs every bench of `sim/crossings.toml` at its eight crossing corners without mismatch samples, and writes `build/crossings/summary.txt`. It fails if any run failed.
 
 ## Cells
 
 | Cell | Kind | Content |
 |---|---|---|
 | `epfp_ota` | xschem | EPFP input stage, level-shift followers, aux amplifier, folded cascode output, cascode bias |
-| `pseudo_res` | xschem | 1 s |
+| `pseudo_res` | xschem | two series sg13_hv_pmos of 0.3/20 um, their shared well on the driven terminal |
 | `out_buf` | xschem | bulk-driven follower with a range-switched tail and its rppd isolation resistor |
 | `vref_buf` | xschem | diode divider and bulk-driven follower |
 | `bias_gen` | xschem | IBIAS input, unit mirrors, RANGE inverters, switched EMG branches |
