@@ -26,10 +26,6 @@ vjn ann an 0
 * the capacitor array as in the channel, with the electrodes at VREF
 xcaps vref vref ap an vref otao otao 0 exg_caps
 
-* holds a well 1 mV off its own level in the second operating point, open until then
-rforcep ap forcep 1e30
-vforcep forcep 0 0
-
 * the cross-coupled pair also has a latched solution, so the operating point starts near the working one
 .include $ROOT/benches/hints/ota.spice
 

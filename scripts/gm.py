@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hints import BIAS as BIAS_LEVELS, OTA as OTA_LEVELS
 from spice_raw import MeasurementError, RawFileError, read_plot, read_raw
 
 OTA = "epfp_ota"
@@ -214,14 +215,24 @@ def instance_line(name, subcircuit, nets):
     return f"{name} {' '.join(subcircuit.ports)} {subcircuit.name}"
 
 
-def ota_deck(header, netlist, ota, bias, level, supply, title, op_vectors, ac_vectors, op_raw, ac_raw):
+def starting_levels(selected, supply):
+    levels = [(f"xdut.{node}", pair) for node, pair in OTA_LEVELS.items()]
+    levels += [(f"xbias.{node}", pair) for node, pair in BIAS_LEVELS.items()]
+    return ".nodeset " + " ".join(f"v({node})={{{pair[selected]:.4g}*{supply}}}" for node, pair in levels)
+
+
+def ota_deck(header, netlist, ota, bias, selected, supply, title, op_vectors, ac_vectors, op_raw, ac_raw):
     nets = set(FIXTURE_NETS) | set(bias.ports)
     for port in ota.ports:
         if port not in nets:
             raise MeasurementError(f"port {port.upper()} of {ota.name} is neither a bench net nor a {bias.name} port")
+    level = supply if selected else "0"
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
+* the channel benches' starting levels and operating-point tolerances, without which slow_cold finds no point
+{starting_levels(selected, supply)}
+.options reltol=1e-3 vntol=1e-4 gmin=1e-20
 vvdd vdd 0 {{{supply}}}
 vvss vss 0 0
 vrange rangesrc 0 {{{level}}}
@@ -306,10 +317,9 @@ def measure(told):
     runs = {}
     for selected in (0, 1):
         tag = ("ecg", "emg")[selected]
-        level = supply if selected else "0"
         title = f"{OTA} transconductance, {tag.upper()}, {told['corner']}"
         op_raw, ac_raw = f"gm_op_{tag}.raw", f"gm_ac_{tag}.raw"
-        deck = ota_deck(told["header"], told["netlist"], ota, bias, level, supply, title, op_vectors, ac_vectors,
+        deck = ota_deck(told["header"], told["netlist"], ota, bias, selected, supply, title, op_vectors, ac_vectors,
                         op_raw, ac_raw)
         simulate(folder / f"gm_ota_{tag}.sp", deck, [folder / op_raw, folder / ac_raw])
         runs[selected] = (read_plot(folder / op_raw, "operating point"), read_plot(folder / ac_raw, "ac analysis"))
