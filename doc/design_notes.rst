@@ -563,12 +563,14 @@ Second revision: measurements and attempts
 
 The second revision of the plan replaces the pseudo-resistors, triples Cin,
 closes a DC servo around the OTA and gives the input wells and the aux chain
-new rules. Its parts were first put together in a trial build of the channel:
-the ``dc_servo`` cell of this revision, hv pseudo-resistors, Cin of 100 units
-and Cf of 2, and an OTA with a servo correction stage. That build is not in
-this revision, because it loses fh_emg, a row the first cut meets at every
-corner (see the last item). Unless a run says otherwise, the figures below
-come from that trial build, on the schematic, with the command named.
+new rules. This revision of the channel carries the hv pseudo-resistors, Cin
+of 100 units and Cf of 2, the ``dc_servo`` cell driving a correction stage in
+the OTA, narrower input wells and a range-stepped output buffer. Unless a run
+says otherwise, the figures come from the schematic, with the command named.
+Where a paragraph speaks of the first trial build, it means the first
+integration with the input wells and the correction stage at their first
+sizes (M1 60 um, M3 150 um, M5 140 um, and a 0.5/8 um mirror at ten times),
+which was measured and then resized.
 
 hv pseudo-resistor
    Two series sg13_hv_pmos of 0.3/20 um give 157 Tohm at tt and 3.3 Tohm at
@@ -581,7 +583,7 @@ hv pseudo-resistor
 
 Substrate junction of a well
    signoff's list of kit devices holds ``isolbox`` but not ``ddnwpsub``, so a
-   schematic that names ``ddnwpsub`` cannot be run. The trial build carries
+   schematic that names ``ddnwpsub`` cannot be run. The OTA carries
    each input well's junction as the kit's ``isolbox`` with its p-well
    terminal tied to the well, which shorts the isolbox's own p-well diode and
    leaves exactly its ddnwpsub diode. A 30 by 30 um junction passes 1.3 fA at
@@ -597,7 +599,7 @@ Input wells
    node F and the aux node VG, 7 to 8 UT below it). The well's conductance is
    then about that leakage over UT, three to four times the zero-bias
    2.5 pS per um that the plan assumed. Measured with ``ota_dc``'s well_g_ps
-   on the trial build (ECG, then EMG):
+   on the trial builds (ECG, then EMG):
 
    .. list-table::
       :header-rows: 1
@@ -673,7 +675,7 @@ Aux levels, measured
 
 Aux chain, attempts
    The aux chain misses at slow_cold, where VG falls to 23 mV in ECG and
-   9 mV in EMG after a 100 s power-up transient of the trial build, and at
+   9 mV in EMG after a 100 s power-up transient of the first trial build, and at
    fast_hot, where Vsd(M5) is 1.0 UT in ECG (``ota_dc``). Three attempts
    were run on a scratch copy of the OTA with ideal drives where named:
 
@@ -707,8 +709,8 @@ Aux chain, attempts
    capacitive cross-coupling with a replica-biased gate, removes the 4 UT
    spread that closes the slow_cold window.
 
-Servo in the channel
-   The correction stage of the trial build is a bulk-driven PMOS pair on
+Servo in the first trial build
+   The correction stage of the first trial build was a bulk-driven PMOS pair on
    SERVOP and SERVON (2/1 um, each in its own well, gates on VSS) with a 2 nA
    tail of two PBF units, whose drain currents go into NMOS diodes of
    0.5/8 um and are mirrored ten times (5/8 um, 10 fingers) into the aux
@@ -724,9 +726,27 @@ Servo in the channel
    23 Hz, above the servo's crossover. The noise at tt was 121 uVrms in ECG,
    77 uVrms of it from the correction stage, whose small mirror inputs are
    multiplied tenfold into the aux nodes, and 477 uVrms at fast_hot with
-   209 uVrms from the servo (``noise``). The correction stage must gain less
-   and carry more area, and the servo must cross at twice the input's corner
-   at every corner, before it goes into the channel.
+   209 uVrms from the servo (``noise``). The correction stage had to carry
+   more area, and the servo had to cross at twice the input's corner at every
+   corner.
+
+Servo in the channel, as sized now
+   Three changes took the servo loop's margin to 61 degrees or more at every
+   corner (``loop_servo``): R_s shortened from 8 to 2.7 um, so that the loop
+   crosses at about 1.1 Hz at tt and 28 to 43 Hz at 70 C, twice the input
+   wells' corner or more; the servo amplifier's tail and output sources at
+   three times their current, since its own bandwidth cost 17 degrees at the
+   43 Hz crossover of fast_hot EMG; and the aux current at 6 nA with M5 and M6
+   at 30 um. The correction stage now has a 16/4 um bulk-driven pair and
+   1/16 um mirror units, five times into the aux nodes: the 2/32 um units
+   that cut its noise further left the correction mirrors in triode at
+   slow_cold EMG, where VG is about 10 mV, and the loop margin fell to
+   54 degrees there. At tt ECG the noise fell from 108 to 70 uVrms
+   (``noise``), with the followers back at 4 nA in ECG and 13 nA in EMG.
+   The servo nulls OTAO to within 3.3 mV in the mismatch samples at tt
+   (``servo``, row otao_vref), its integrator nodes leak at most 0.58 mV
+   times R_s (slow_cold EMG), and its full swing corrects 23 to 35 mV
+   referred to the input (``servo_range``), against the 40 mV row.
 
 Upper edge with Cin at 20 pF
    With the 1 Mohm source on each input the edges at tt, for CL of 14, 20 and
@@ -739,10 +759,19 @@ Upper edge with Cin at 20 pF
    33 us in EMG and 22 us in ECG. A slower buffer in ECG alone adds to the
    ECG time constant without touching EMG, and is the lever being sized.
 
+Upper edge, as sized now
+   The output buffer's ECG tail is now 0.4 nA (tau_buf 242 us at tt) and its
+   EMG tail 19 nA (5.5 us), which adds to the ECG time constant alone. With
+   CL at 14 units the ECG edge is 369 Hz at tt, 333 Hz at slow_cold and
+   443 to 457 Hz at 70 C, where an off PMOS that keeps the buffer's tail above
+   the NMOS mirror's leakage doubles the tail; the EMG edge is 3228 Hz at tt
+   and 2317 Hz at fast_hot_low (``ac``). A larger CL would bring the 70 C ECG
+   edge under 400 Hz only by taking the EMG edge under 2 kHz there.
+
 Operating point without hints, attempts
    With hints on every main node, typed out from the end of a settled
    power-up transient at tt, Newton alone (no settling transient) found the
-   operating point of the trial build at tt, fast_hot and fast_hot_low in
+   operating point of the first trial build at tt, fast_hot and fast_hot_low in
    both ranges. Without hints, or at slow_cold with any start, it did not:
 
    1. Options: gmin of 1e-12, 1e-13 and 1e-20, reltol of 1e-3, vntol of
@@ -762,12 +791,22 @@ Operating point without hints, attempts
    the aux chain holds its levels at slow_cold, where VG near 0 leaves the
    aux sinks in deep triode.
 
-Trial build, why it is not in this revision
-   The first cut meets fh_emg at every corner, slow_cold through its settling
-   transient. The trial build finds no operating point at slow_cold by any
-   method, and its servo peaking at 70 C pulls the measured EMG edge to
-   40 Hz, so fh_emg would be lost. Its cells and benches are described above
-   so that the next revision can be rebuilt from them.
+Operating point, as found now
+   The attempts above show two separate causes. At slow_cold the servo's
+   integrator nodes and the input wells carry femtosiemens, and the solver's
+   own noise keeps Newton from meeting reltol = 1e-4 even when it starts at
+   the solution: with reltol at 1e-3, vntol at 100 uV and gmin at 1e-20,
+   Newton converges there from the settled solution. And tt levels are too
+   far from slow_cold's (VG 10 to 20 mV against 160 mV) for Newton to find it
+   from them, while from the slow_cold levels it finds tt, fast_hot and
+   fast_hot_low as well. The hints are therefore typed out from the end of a
+   100 s power-up transient at slow_cold, and every channel bench takes those
+   tolerances for its operating point and runs Newton with gmin and source
+   stepping but no settling transient. Every corner and range converges so,
+   and so do the mismatch samples at tt. Of five tran mismatch samples at
+   slow_cold ECG one found no point. A hint still sits on every main node;
+   pruning them one at a time still left 26 nodes that some corner needed,
+   so the rule of a hint only where a second solution exists is not met.
 
 ``make powerup CORNERS=slow_cold`` and ``make powerup CORNERS=fast_hot``
 gave the figures below. At fast_hot the run that starts in ECG stopped with
@@ -799,14 +838,46 @@ junction current through the lv pseudo-resistor.
      - 0.088 s
      - 1.3 mV, 67.0 mV
 
-Slower output buffer in ECG, not taken yet
-   A version of ``out_buf`` with a 0.4 nA tail in ECG and 19 nA in EMG (a
-   switched PBR group, and an off PMOS whose leakage keeps the tail above the
-   NMOS mirror's own leakage at 70 C) gave tau_buf of 242 us in ECG and
-   5.5 us in EMG at tt, with the buffer's margin at 89 degrees or more and
-   buf_dev_pct under 1% at the four corners (``loop_buffer``,
-   ``followers``). In the first-cut channel it moved the ECG edge at tt from
-   251 to 224 Hz and left the EMG edge at 2208 Hz, but slow_cold EMG then
-   found no operating point for ``ac``, where the first cut measures 2088 Hz,
-   so it waits for the operating point work. The off PMOS relies on PMOS and
-   NMOS leakage tracking, which a skewed corner does not give.
+
+With the servo in the channel, ``make powerup`` gave the figures below. OTAO
+sits within 0.6 mV of VREF before and after every step. At slow_cold in EMG,
+and after either RANGE step there, OTAO takes 12 to 15 s, because the servo
+crosses at 9 to 30 mHz at 0 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, start
+     - OTAO after the VDD ramp
+     - OTAO after RANGE flips
+   * - tt, ECG
+     - 0.22 s
+     - 0.20 s
+   * - tt, EMG
+     - 1 ms
+     - 0.19 s
+   * - slow_cold, ECG
+     - 0.99 s
+     - 14.3 s
+   * - slow_cold, EMG
+     - 15.0 s
+     - 11.8 s
+   * - fast_hot, ECG
+     - 0.04 s
+     - 0.03 s
+   * - fast_hot, EMG
+     - 0.02 s
+     - 0.01 s
+
+``make crossings BENCHES="ota_dc servo followers"`` with the servo in the
+channel found the operating point at all eight crossings in both ranges, the
+two that failed for the first cut included. OTAO stays within 0.3 mV of VREF,
+the servo's integrator leakage within 0.6 mV times R_s and both followers'
+gain within 1.9%. What misses its row there: Vsd(M1) at 2.43 UT (sf_hot ECG),
+3.26 to 3.88 UT at slow_hot_high, sf_cold, sf_hot EMG and
+fast_hot_low_swapped in ECG; the tail at 2.68 UT (fs_cold EMG), 2.99 UT
+(fs_hot EMG) and 3.56 UT (slow_cold_swapped EMG); Vsd(M5) at 1.73 to 1.98 UT
+in ECG at sf_hot and fast_hot_low_swapped; X below its window in EMG at
+fast_cold_low, sf_cold, fs_cold, fs_hot and slow_cold_swapped and in ECG at
+fs_cold and slow_cold_swapped; and the well's forward bias above 3 UT at most
+crossings. ``tran`` has not been run at the crossings with the servo.

@@ -226,12 +226,10 @@ measurements and attempts), on the schematic.
        100 at tt and over 1000 at 70 C, and mismatch samples end at a rail.
      - high
      - DC servo inside the OTA, hv pseudo-resistors, well widths counted.
-       The servo and the hv pseudo-resistors were run in a trial build at
-       tt, fast_hot and fast_hot_low, where OTAO held within 0.06 mV of VREF.
-       Open until slow_cold works (design notes, operating point without
-       hints).
-     - ``ota_dc`` offset_mv, row otao_offset; locked row function_mismatch;
-       ``servo`` bench, not built yet
+       OTAO holds within 3.3 mV of VREF in the mismatch samples at tt, and
+       the transient gain's samples stay at 33.08 dB or more.
+     - ``servo`` offset_mv, row otao_vref; ``ota_dc`` offset_mv, row
+       otao_offset; locked row function_mismatch
    * - 16
      - The aux diodes leave saturation hot (0.67 UT at fast_hot ECG) and let
        VG collapse cold (35 mV ECG, 1 mV EMG at slow_cold).
@@ -248,42 +246,44 @@ measurements and attempts), on the schematic.
        (58.1 uVrms at tt, 49.5 of it flicker).
      - high
      - ``noise`` prints flicker, junction, thermal, gate and servo noise
-       apart. Flicker area and Cin of 20 pF are open; a trial correction
-       stage added 77 uVrms and must be redesigned before it lands.
+       apart. Cin is 20 pF. The correction stage's mirrors carry more area
+       (27 uVrms at tt ECG, from 77 in the first trial build); the servo's
+       own amplifier (37 uVrms) and the pair's flicker stay open.
      - ``noise`` vn_flicker_uvrms and the other kinds, locked row noise_ecg
    * - 18
      - The lv pseudo-resistor falls to 0.038 Tohm at fast_hot.
      - high
      - Two series sg13_hv_pmos of 0.3/20 um, 157 Tohm at tt and 3.3 Tohm at
-       fast_hot, with the shared well on the driven terminal. Trial build
-       only; the first cut keeps the lv devices until the servo lands,
-       because without it OTAO rails.
+       fast_hot, with the shared well on the driven terminal. f_L now follows
+       the servo, not the pseudo-resistors.
      - ``pseudo_res`` r_tohm, row pseudo_resistance; ``ac`` fl_hz, row fl
    * - 19
      - Newton needs a hint on every node, and slow_cold finds no operating
        point.
      - high
-     - Open. Benches without hints and at slow_cold fail by Newton and by
-       the settling transient; the attempts are recorded. Hints stay on
-       every node of the first cut.
+     - Newton, with gmin and source stepping and no settling transient,
+       finds every corner and range from one set of hints typed out at
+       slow_cold, with reltol = 1e-3 and vntol = 100 uV. A hint still sits on
+       every main node, so the finding stays open.
      - pending item newton
    * - 20
      - R Cin adds to the loop's time constant, so the EMG edge falls short
        with Cin of 30 pF.
      - high
-     - Cin 20 pF and Cf 400 fF as planned. With them no CL meets both edges
-       at tt (418 and 2009 Hz at 14 units, 315 and 1655 Hz at 20). A slower
-       output buffer in ECG alone is the lever being sized.
+     - Cin 20 pF and Cf 400 fF as planned, CL of 14 units, and an output
+       buffer whose ECG tail (0.4 nA) adds to the ECG time constant alone.
+       The EMG edge is 2317 Hz or more at every corner; the ECG edge is 333
+       to 369 Hz at slow_cold and tt but 443 to 457 Hz at 70 C.
      - ``ac`` fh_hz, rows fh_ecg and fh_emg
    * - 21
      - A servo crossing below the input's own corner closes a loop with two
        integrators and peaks.
      - high
-     - Servo crossing at twice the input's corner. In the trial build the
-       wells' 2.2 to 2.9 nS at fast_hot put the corner above the crossover
-       and the gain peaked at 36 to 38 dB; narrower wells and a faster servo
-       are needed together.
-     - ``loop_servo`` (not built yet); ``ac`` gain_db from 0.1 Hz, row gain
+     - Servo crossing at twice the input's corner or more. Narrower wells,
+       a shorter R_s and three times the servo amplifier's current give
+       61 degrees or more at every corner. The high-pass at 70 C is then
+       23 to 37 Hz.
+     - ``loop_servo``, row servo_pm; ``ac`` gain_db from 0.1 Hz, row gain
    * - 22
      - X cannot follow VREF by a fixed ratio over the corners.
      - high
@@ -305,17 +305,18 @@ measurements and attempts), on the schematic.
      - The servo's R_s is a noise source of its own.
      - medium
      - C_s of two units per side. The servo's amplifier, not R_s, dominates:
-       about 30 uVrms at the input at tt with k = 0.1 (``servo_block``), ten
+       37 uVrms at the input at tt ECG in the channel (``noise``), twelve
        times the budget. Open.
      - ``noise`` vn_servo_uvrms
    * - 25
      - A weak-inversion steering pair cannot reach 20 mV of correction.
      - high
-     - The trial correction stage uses a bulk-driven pair, whose low gain
-       spreads the input range about fivefold, instead of source
-       degeneration, which needs resistors of hundreds of Mohm that the kit
-       cannot give at these levels. Full scale not measured yet.
-     - ``servo`` bench, not built yet
+     - The correction stage uses a bulk-driven pair, whose low gain spreads
+       the input range about fivefold, instead of source degeneration, which
+       needs resistors of hundreds of Mohm that the kit cannot give at these
+       levels. Its full swing corrects 23 to 35 mV at the input, against
+       40 mV. Open.
+     - ``servo_range`` full_scale_mv, row servo_full_scale
    * - 26
      - The well budget, the slow_cold window and the flicker line pull M1
        to M4 apart.

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -510 0 1 {name=l1 lab=OTAO}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 lab=OTAO}
 C {lab_pin.sym} 20 -450 0 1 {name=l3 lab=RMP}
 C {lab_pin.sym} 20 -480 0 1 {name=l4 lab=VREF}
-T {R_s with MRP2, 10 Tohm at 27 C; each gate on its own outer end} 60 -490 0 0 0.2 0.2 {}
+T {R_s with MRP2, about 3.5 Tohm at 27 C, so that the loop crosses at twice the input wells' corner at 70 C; each gate on its own outer end} 60 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -320 0 0 {name=MRP2 l=2.7u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l5 lab=XP}
 C {lab_pin.sym} -20 -320 0 0 {name=l6 lab=XP}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1020 -510 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 980 -480 0 0 {name=l26 lab=PBF}
 C {lab_pin.sym} 1020 -450 0 1 {name=l27 lab=T}
 C {lab_pin.sym} 1020 -480 0 1 {name=l28 lab=VDD}
-T {tail, 14 pA at tt from the PBF line} 1060 -490 0 0 0.2 0.2 {}
+T {tail, 42 pA at tt from the PBF line: at a third of it the amplifier's own phase cost 17 degrees at the 43 Hz crossover of fast_hot EMG} 1060 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -320 0 0 {name=M1 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -350 0 1 {name=l29 lab=T}
 C {lab_pin.sym} 980 -320 0 0 {name=l30 lab=XP}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2020 -510 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1980 -480 0 0 {name=l54 lab=PBF}
 C {lab_pin.sym} 2020 -450 0 1 {name=l55 lab=SERVOP}
 C {lab_pin.sym} 2020 -480 0 1 {name=l56 lab=VDD}
-T {source, eight tail units} 2060 -490 0 0 0.2 0.2 {}
+T {source, 24 tail units} 2060 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -320 0 0 {name=MOP l=4u w=48u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -350 0 1 {name=l57 lab=SERVOP}
 C {lab_pin.sym} 1980 -320 0 0 {name=l58 lab=D2}

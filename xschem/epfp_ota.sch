@@ -33,7 +33,7 @@ C {lab_pin.sym} 120 -270 0 1 {name=l5 lab=X1}
 C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=Y2}
 C {lab_pin.sym} 120 -330 0 1 {name=l7 lab=T}
 C {lab_pin.sym} 120 -300 0 1 {name=l8 lab=AN}
-T {wide enough for IC 0.01 at the EMG current} 160 -320 0 0 0.2 0.2 {}
+T {wider than M3, so that its forward-biased source holds the well near X and the well leaks less} 160 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M2 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l9 lab=X2}
 C {lab_pin.sym} 480 -300 0 0 {name=l10 lab=Y1}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 120 -110 0 1 {name=l13 lab=F1}
 C {lab_pin.sym} 80 -140 0 0 {name=l14 lab=VG1}
 C {lab_pin.sym} 120 -170 0 1 {name=l15 lab=X1}
 C {lab_pin.sym} 120 -140 0 1 {name=l16 lab=AP}
-T {Vsg near 170 mV at the EMG current, so that VG keeps 4 UT} 160 -160 0 0 0.2 0.2 {}
+T {60 um: each um of its drain in the well adds about 10 pS at 70 C; W/L 120 for the slow_cold window} 160 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -140 0 0 {name=M4 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -110 0 1 {name=l17 lab=F2}
 C {lab_pin.sym} 480 -140 0 0 {name=l18 lab=VG2}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1820 -430 0 1 {name=l45 lab=VG1}
 C {lab_pin.sym} 1780 -460 0 0 {name=l46 lab=VG1}
 C {lab_pin.sym} 1820 -490 0 1 {name=l47 lab=VREF}
 C {lab_pin.sym} 1820 -460 0 1 {name=l48 lab=AN}
-T {unit left on in EMG, near M3 density} 1860 -480 0 0 0.2 0.2 {}
+T {unit left on in EMG, near M3 density at 6 nA} 1860 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M5B l=0.5u w=27u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l49 lab=VG1}
 C {lab_pin.sym} 1780 -300 0 0 {name=l50 lab=VG1}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1820 -10 0 1 {name=l69 lab=VG1}
 C {lab_pin.sym} 1780 20 0 0 {name=l70 lab=NBF}
 C {lab_pin.sym} 1820 50 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1820 20 0 1 {name=l72 lab=VSS}
-T {fixed part of Ia, 2 NBF units} 1860 0 0 0 0.2 0.2 {}
+T {fixed part of Ia, 1 NBF unit, long for flicker} 1860 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 20 0 0 {name=M8 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -10 0 1 {name=l73 lab=VG2}
 C {lab_pin.sym} 2280 20 0 0 {name=l74 lab=NBF}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1820 150 0 1 {name=l77 lab=VG1}
 C {lab_pin.sym} 1780 180 0 0 {name=l78 lab=QD1}
 C {lab_pin.sym} 1820 210 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1820 180 0 1 {name=l80 lab=VSS}
-T {steered part of Ia, ten times the correction pair's share} 1860 160 0 0 0.2 0.2 {}
+T {steered part of Ia, five times the correction pair's share; 16 um long, since 32 um left it in triode at slow_cold} 1860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 180 0 0 {name=MQM2 l=16u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 150 0 1 {name=l81 lab=VG2}
 C {lab_pin.sym} 2280 180 0 0 {name=l82 lab=QD2}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1820 310 0 1 {name=l85 lab=QD1}
 C {lab_pin.sym} 1780 340 0 0 {name=l86 lab=QD1}
 C {lab_pin.sym} 1820 370 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1820 340 0 1 {name=l88 lab=VSS}
-T {mirror input, long for flicker} 1860 320 0 0 0.2 0.2 {}
+T {mirror input, 1 nA, long for flicker} 1860 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 340 0 0 {name=MQD2 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 310 0 1 {name=l89 lab=QD2}
 C {lab_pin.sym} 2280 340 0 0 {name=l90 lab=QD2}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 2820 210 0 1 {name=l93 lab=QD1}
 C {lab_pin.sym} 2780 180 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 2820 150 0 1 {name=l95 lab=QS}
 C {lab_pin.sym} 2820 180 0 1 {name=l96 lab=SERVOP}
-T {bulk-driven in its own well on SERVOP: the bulk's low gain spreads the input range about fivefold} 2860 160 0 0 0.2 0.2 {}
+T {bulk-driven in its own well on SERVOP: the bulk's low gain spreads the input range about fivefold; 64 um2 for flicker} 2860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 180 0 0 {name=MQ2 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 210 0 1 {name=l97 lab=QD2}
 C {lab_pin.sym} 3080 180 0 0 {name=l98 lab=VSS}
@@ -253,7 +253,7 @@ C {sg13g2_pr/isolbox.sym} 3300 -400 0 0 {name=DWP model=isolbox l=32u w=32u spic
 C {lab_pin.sym} 3300 -460 0 1 {name=l153 lab=AP}
 C {lab_pin.sym} 3300 -400 0 1 {name=l154 lab=AP}
 C {lab_pin.sym} 3300 -340 0 1 {name=l155 lab=VSS}
-T {substrate junction of the AP wells, both halves, about 40 by 40 um: the kit's isolbox with its p-well terminal on the well, which leaves its ddnwpsub diode alone} 3340 -410 0 0 0.2 0.2 {}
+T {substrate junction of the AP wells, both halves, about 32 by 32 um: the kit's isolbox with its p-well terminal on the well, which leaves its ddnwpsub diode alone} 3340 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 3300 -200 0 0 {name=DWN model=isolbox l=32u w=32u spiceprefix=X}
 C {lab_pin.sym} 3300 -260 0 1 {name=l156 lab=AN}
 C {lab_pin.sym} 3300 -200 0 1 {name=l157 lab=AN}
