@@ -6,7 +6,7 @@ import sys
 UNIT = "w=11.5u l=11.5u"
 INPUT_UNITS = 100
 FEEDBACK_UNITS = 2
-LOAD_UNITS = 14
+LOAD_UNITS = 16
 
 # The kit model puts the unit's series resistance at the top plate. Every bottom
 # plate faces an OTA node, because 18 S per unit on a node whose DC level rests

@@ -219,4 +219,6 @@ XCL_10 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_11 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_12 VSS OTAO cap_cmim w=11.5u l=11.5u
 XCL_13 VSS OTAO cap_cmim w=11.5u l=11.5u
+XCL_14 VSS OTAO cap_cmim w=11.5u l=11.5u
+XCL_15 VSS OTAO cap_cmim w=11.5u l=11.5u
 .ends exg_caps

@@ -12,15 +12,16 @@ C {opin.sym} -660 -140 0 0 {name=p5 lab=OUTA}
 C {opin.sym} -660 -100 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -700 -60 0 0 {name=p7 lab=PBR}
 C {ipin.sym} -700 -20 0 0 {name=p8 lab=ECG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -660 0 0 {name=ML l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -660 0 0 {name=ML l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -690 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 80 -660 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 120 -630 0 1 {name=l37 lab=TAIL}
 C {lab_pin.sym} 120 -660 0 1 {name=l38 lab=VDD}
 T {held off on purpose. M3 and M4 carry about 0.5 nA at zero vgs at ff and 70 C,
 and with less tail current than that the mirror collapses and OUTA falls away from IN.
-the off current of this device (0.64 nA there, 17 pA at tt) lifts the ecg tail above
-that floor. 4 um fingers, because wider single fingers leak less per um} 160 -690 0 0 0.2 0.2 {}
+the off current of this device (about 0.3 nA there, 9 pA at tt) lifts the ecg tail above
+that floor; twice this width halved the ecg time constant at 70 C and put the ecg edge
+at 457 Hz. 4 um fingers, because wider single fingers leak less per um} 160 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -540 0 0 {name=MS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -570 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 80 -540 0 0 {name=l28 lab=ECG}
