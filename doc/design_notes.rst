@@ -761,12 +761,53 @@ Upper edge with Cin at 20 pF
 
 Upper edge, as sized now
    The output buffer's ECG tail is now 0.4 nA (tau_buf 242 us at tt) and its
-   EMG tail 19 nA (5.5 us), which adds to the ECG time constant alone. With
-   CL at 14 units the ECG edge is 369 Hz at tt, 333 Hz at slow_cold and
-   443 to 457 Hz at 70 C, where an off PMOS that keeps the buffer's tail above
-   the NMOS mirror's leakage doubles the tail; the EMG edge is 3228 Hz at tt
-   and 2317 Hz at fast_hot_low (``ac``). A larger CL would bring the 70 C ECG
-   edge under 400 Hz only by taking the EMG edge under 2 kHz there.
+   EMG tail 19 nA (5.5 us), which adds to the ECG time constant alone. An off
+   PMOS keeps the buffer's tail above the NMOS mirror's own leakage at 70 C;
+   at 16/2 um it doubled the tail there and put the ECG edge at 457 Hz at
+   fast_hot, and at 8/2 um with CL at 16 units the ECG edge is 343 Hz at tt,
+   311 Hz at slow_cold and 383 to 396 Hz at 70 C, while the EMG edge is
+   3012 Hz at tt and 2162 Hz at fast_hot_low (``ac``).
+
+Binding rows at 70 C, attempts
+   The gain and function rows miss only at fast_hot and fast_hot_low, and
+   only through the high-pass that the servo puts at 22 to 37 Hz there.
+
+   1. First trial build (wells of 350 um, servo crossing at 11 to 15 Hz at
+      70 C with 43 to 48 degrees): the servo loop peaked and the band maximum
+      reached 36 to 38 dB, with the measured edges pulled to 30 to 40 Hz.
+   2. Wells of 190 um, a servo three times faster with three times the
+      amplifier current (61 degrees or more everywhere): no peak, but the
+      band maximum in ECG is 32.0 to 32.3 dB and the 40 Hz transient gain
+      31.3 to 31.6 dB at 70 C (``signoff run``).
+   3. M3 and M4 at 40 um, which cut the well conductance at fast_hot from
+      1.54 to 1.13 nS in ECG: the high-pass stayed at 24 to 39 Hz and the
+      ECG band maximum at 32.0 to 32.3 dB, because the servo cannot be slowed
+      at 70 C alone. Its speed is set by slow_cold EMG, where it crosses only
+      1.7 times above the wells' corner, and R_s and the wells' conductance
+      move almost alike from 0 C to 70 C. The wells went back to 60 um.
+
+   On this analysis the 70 C rows need the input wells' conductance near
+   0.6 nS, which needs about 40 um of low diffusion per well (input wells,
+   above), or a servo whose speed rises faster with temperature than the
+   wells' leakage.
+
+Noise row, attempts
+   ECG noise at tt, with ``noise``:
+
+   1. First cut: 58.1 uVrms, flicker 49.5 of it.
+   2. First trial build with the servo: 121 uVrms, 77 of it from the
+      correction stage's small mirrors multiplied tenfold into the aux nodes.
+   3. Correction mirrors of 1/16 um units, five times, a 16/4 um pair, and
+      the followers back at 4 nA: 69.8 uVrms, the pair 32, the servo 37, the
+      aux 30, the correction 27 and the followers 25 uVrms. Longer mirror
+      units of 2/32 um cut the correction to 22 uVrms but left the mirrors in
+      triode at slow_cold EMG, where the servo loop's margin fell to
+      54 degrees.
+
+   The servo's own amplifier is the largest single part now, and it falls
+   only with current, which the 1 nA servo budget bounds. At 70 C the noise
+   is 725 to 756 uVrms, junction shot noise and flicker referred to the input
+   through the 23 Hz high-pass.
 
 Operating point without hints, attempts
    With hints on every main node, typed out from the end of a settled
