@@ -225,12 +225,12 @@ C {lab_pin.sym} 480 580 0 0 {name=l134 lab=PG}
 C {lab_pin.sym} 520 550 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 520 580 0 1 {name=l136 lab=VDD}
 T {matches MP1} 560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 740 0 0 {name=MBN l=4u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 740 0 0 {name=MBN l=6u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 710 0 1 {name=l137 lab=VCN}
 C {lab_pin.sym} 1780 740 0 0 {name=l138 lab=VCN}
 C {lab_pin.sym} 1820 770 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1820 740 0 1 {name=l140 lab=VSS}
-T {about 40 times the density of MC1} 1860 720 0 0 0.2 0.2 {}
+T {about 60 times the density of MC1, so that F keeps 3 UT at 70 C in ECG} 1860 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 580 0 0 {name=MBNS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 610 0 1 {name=l141 lab=VCN}
 C {lab_pin.sym} 1780 580 0 0 {name=l142 lab=PBR}
