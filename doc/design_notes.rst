@@ -748,6 +748,26 @@ Servo in the channel, as sized now
    times R_s (slow_cold EMG), and its full swing corrects 23 to 35 mV
    referred to the input (``servo_range``), against the 40 mV row.
 
+Servo full scale, attempts
+   Full scale referred to the input, at the servo's full differential swing
+   (``servo_range``, tt and slow_cold):
+
+   1. The correction stage as sized above (16/4 um bulk-driven pair, tail of
+      2 PBF units, mirrors five times): 33.9 mV at tt, 35.4 mV at slow_cold
+      ECG and 23.2 mV at slow_cold EMG.
+   2. Tail of 3 PBF units: 23.2 to 35.4 mV, the same at slow_cold EMG, and
+      ``loop_servo`` found no operating point at slow_cold ECG. Reverted.
+   3. Mirrors seven times instead of five: 34.0 mV at tt and 23.1 mV at
+      slow_cold EMG, unchanged. Reverted.
+
+   The figure does not follow the correction current, so the current is not
+   what bounds it. The mirror outputs drain from the aux diodes' gates, which
+   sit within a few UT of VSS at slow_cold EMG (VG about 10 mV), and the
+   pulled side's mirror runs into triode before the pair is fully steered.
+   More range needs the correction to act where there is headroom, for
+   instance a PMOS-sourced correction into the aux diodes' sources, or aux
+   diodes whose gates sit higher; both change the aux chain and stay open.
+
 Upper edge with Cin at 20 pF
    With the 1 Mohm source on each input the edges at tt, for CL of 14, 20 and
    28 units, were 418, 315 and 236 Hz in ECG and 2009, 1655 and 1338 Hz in
