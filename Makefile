@@ -1,6 +1,7 @@
 PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 PYTHON ?= python3
@@ -12,9 +13,9 @@ CROSSINGS := sim/crossings.toml
 BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
 CORNERS ?=
 
-.PHONY: all netlist generated test tran signoff powerup crossings clean
+.PHONY: all netlist layout generated test tran signoff powerup crossings clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -24,6 +25,24 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "unresolved symbol in $@"; exit 1; }
 
+# the drawn core, and the schematic that its layout is matched against: the
+# hand-written exg_core with the capacitor array and the two drawn cells
+layout: build/layout/exg_core.gds build/spice/exg_core.spice
+
+build/layout/exg_core.gds: layout/exg_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > exg_core.log 2>&1
+	@! grep -q '^Error' $(@D)/exg_core.log || { cat $(@D)/exg_core.log; exit 1; }
+	@test -s $@ || { cat $(@D)/exg_core.log; echo "no $@"; exit 1; }
+
+build/spice/exg_core.spice: spice/exg_core.spice spice/exg_caps.spice build/spice/epfp_ota.spice build/spice/pseudo_res.spice
+	{ grep -v '^\.include' spice/exg_core.spice; cat $(filter-out spice/exg_core.spice,$^); } > $@
+
+# the picture of the drawn core in the README, committed beside its generator
+doc/exg_core_layout.png: build/layout/exg_core.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@
+
 # committed beside their generators, typed out again here
 generated:
 	$(PYTHON) scripts/cap_array.py spice/exg_caps.spice
@@ -31,18 +50,18 @@ generated:
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest
+	$(VENV)/bin/pip install -q numpy pytest klayout
 
-test: netlist $(VENV)/bin/pytest
+test: netlist layout $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-tran: netlist
+tran: netlist layout
 	signoff sim signoff/exg_channel.toml tran --corner tt --samples 0
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-powerup: netlist
+powerup: netlist layout
 	@mkdir -p build/powerup
 	@status=0; \
 	signoff sim sim/powerup.toml powerup --samples 0 -j 2 --at range=0,1 $(if $(CORNERS),--corner $(CORNERS)) \
@@ -50,7 +69,7 @@ powerup: netlist
 	cat build/powerup/summary.txt; exit $$status
 
 # a bench is run in both ranges when its deck reads the range parameter
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@: > build/crossings/summary.txt; status=0; \
 	for bench in $(BENCHES); do \

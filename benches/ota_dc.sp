@@ -1,5 +1,6 @@
 LAIMER-EXG EPFP OTA operating point in the channel's DC loop
 .include $ROOT/spice/exg_core.spice
+.include $ROOT/spice/exg_wells.spice
 * femtoampere currents need a matching absolute tolerance, or the time step collapses on the RANGE and IBIAS lines
 * the servo's integrator nodes and the input wells carry femtosiemens at slow_cold, where the
 * solver's own noise keeps Newton from meeting reltol = 1e-4 even from the solution, so the
@@ -25,6 +26,7 @@ vjp app ap 0
 vjn ann an 0
 * the capacitor array as in the channel, with the electrodes at VREF
 xcaps vref vref ap an vref otao otao 0 exg_caps
+xwells ap an 0 exg_wells
 
 * the cross-coupled pair also has a latched solution, so the operating point starts near the working one
 .include $ROOT/benches/hints/ota.spice

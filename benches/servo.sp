@@ -1,5 +1,6 @@
 LAIMER-EXG DC servo in the channel's DC loop: OTAO against VREF, integrator leakage
 .include $ROOT/spice/exg_core.spice
+.include $ROOT/spice/exg_wells.spice
 * femtoampere currents need a matching absolute tolerance, or the time step collapses on the RANGE and IBIAS lines
 * the servo's integrator nodes and the input wells carry femtosiemens at slow_cold, where the
 * solver's own noise keeps Newton from meeting reltol = 1e-4 even from the solution, so the
@@ -22,6 +23,7 @@ xrn ann otao 0 pseudo_res
 vjp app ap 0
 vjn ann an 0
 xcaps vref vref ap an vref otao otao 0 exg_caps
+xwells ap an 0 exg_wells
 .include $ROOT/benches/hints/ota.spice
 
 .control

@@ -3,8 +3,9 @@ Design notes
 
 Each failure met while the channel was brought up is kept here with its cause
 and its fix. Figures come from the schematic, with the kit's estimated wire
-loads, in the run named beside them. Nothing here comes from an extracted
-layout or from the model, neither of which exists yet.
+loads, in the run named beside them, except in the section on the drawn core,
+which says where a figure comes from the extracted layout. Nothing here comes
+from the model, which does not exist yet.
 
 Input stage
 -----------
@@ -583,8 +584,9 @@ hv pseudo-resistor
 
 Substrate junction of a well
    signoff's list of kit devices holds ``isolbox`` but not ``ddnwpsub``, so a
-   schematic that names ``ddnwpsub`` cannot be run. The OTA carries
-   each input well's junction as the kit's ``isolbox`` with its p-well
+   schematic that names ``ddnwpsub`` cannot be run. Each input well's
+   junction is carried (beside the drawn core, in ``spice/exg_wells.spice``,
+   since Magic extracts no such junction) as the kit's ``isolbox`` with its p-well
    terminal tied to the well, which shorts the isolbox's own p-well diode and
    leaves exactly its ddnwpsub diode. A 30 by 30 um junction passes 1.3 fA at
    slow_cold, 8.2 fA at tt and 2.7 pA at fast_hot at 0.3 V.
@@ -942,3 +944,81 @@ in ECG at sf_hot and fast_hot_low_swapped; X below its window in EMG at
 fast_cold_low, sf_cold, fs_cold, fs_hot and slow_cold_swapped and in ECG at
 fs_cold and slow_cold_swapped; and the well's forward bias above 3 UT at most
 crossings. ``tran`` has not been run at the crossings with the servo.
+
+Drawn core
+----------
+
+``layout/exg_core.tcl`` draws ``exg_core`` in Magic with the kit's device
+generators (``make layout``). The devices stand in five rows, three of NMOS
+and two of PMOS wells, each with a tap strip along its bottom and a routing
+channel above it: every terminal rises on Metal4 to its net's Metal3 track,
+and a net that meets more than one channel runs on a Metal5 spine at the
+right. The cap_cmim units form one array of 24 by 12 above the OTA: a ring of
+68 dummies, both plates on VSS, around 22 columns of ten. Cin+ and Cin- take
+ten columns each, mirrored about the middle so that both centroids fall
+there, and the two middle columns hold CL under Cf+ and Cf-. The AP and AN
+wells are each drawn in two halves, cross-coupled over two rows, and the
+pseudo-resistors sit in their own wells beside the input wells. A device that
+the schematic draws with many fingers keeps its finger size and total width
+over several instances (MF1 and MF2 as four of six fingers, M1 to M6 as two
+halves).
+
+``signoff run signoff/exg_core.toml``: no DRC error in the kit's deck, LVS
+matching uniquely (63 devices after merging), the planted fault caught by
+LVS, and a bounding box of 115,967 um2, against the stretch row's 80,000 um2.
+The array takes about 62,000 um2 of it; the OTA's rows are 150 to 310 um long
+under it and the tracks run on to spines beyond the array, so about a third
+of the box is empty. The project's own script (``scripts/kit_rules.py``,
+run by the tests on the built layout) finds no N+ area outside a well beyond
+20 um of a substrate tie and no space under the wide-line rules.
+
+Magic extracts no n-well to substrate junction, so the input wells'
+junctions left ``epfp_ota`` for ``spice/exg_wells.spice``, beside the core in
+``exg_channel`` and in the block benches ``ota_dc`` and ``servo``, sized to
+the drawn halves (18.3 by 12.6 um and 20.4 by 12.6 um per input, printed by
+the script). The estimated wire loads left ``epfp_ota`` and ``pseudo_res``.
+
+First failures of the extracted core:
+
+- The extracted core is flat, so its nets are ``xota_x1`` where the
+  schematic has ``xota.x1``: every hint on a core node named a node that no
+  longer existed, and ngspice stopped on the ``.nodeset`` line. The hint
+  tables now name the extracted nets.
+- The noise bench's split by device group found the extracted devices
+  (``xcore.x0`` onwards) in no group and failed. The extracted core is now
+  one group, ``core``; the split by device group comes from the schematic.
+- ``core_gm``, the core alone with its inputs, output and servo drive held,
+  found no operating point at slow_cold: with both ends of each
+  pseudo-resistor at VREF, their middle nodes carry no conductance that
+  Newton can hold, and even hints at the converged levels failed. With the
+  inputs 5 mV above VREF, where the wells' leakage holds them in the channel,
+  Newton finds the point at every corner, from the main OTA hints less VG1
+  and VG2. In kind analog every cell of a bench needs a layout, so
+  ``core_gm`` sets the bias lines by diode-connected units of bias_gen's
+  sizes fed 1 nA each, as bias_gen does from the 5 nA reference.
+
+Figures at tt, extracted core against schematic (``signoff sim
+signoff/exg_channel.toml BENCH --corner tt --samples 0``; the schematic
+figures are those of the run before the layout, named in the sections
+above): band maximum 33.30 and 33.39 dB (33.30, 33.36 dB); f_H 326 Hz in ECG
+(343 Hz) and 3273 Hz in EMG (3012 Hz); noise 72.2 uVrms in ECG (69.8 uVrms);
+OTA loop margin 94 and 106 degrees (97, 124); servo loop margin 82 and 81
+degrees (82, 80); power 51.8 and 343.8 nW (51.6, 341.7 nW); 40 Hz transient
+gain 33.21 and 33.35 dB (33.20, 33.31 dB). Over the four corners the
+extracted core keeps every row that the schematic met (``signoff run
+signoff/exg_channel.toml``): the ECG edge 292 to 371 Hz, the EMG edge
+2081 Hz or more, and the servo's margin 63 degrees or more. The core alone
+has an open-loop Gm of 376 to 542 nS in ECG and 4485 to 5524 nS in EMG
+(``core_gm``).
+
+``make powerup`` on the extracted core: OTAO settles within 1 mV of VREF in
+1.15 s after VDD ramps up and 1.50 s after the RANGE step in ECG at tt
+(1.59 s and 1.87 s in EMG), against 0.22 s and 0.20 s on the schematic; at
+slow_cold in 15.6 and 18.0 s (ECG) and 18.8 and 17.2 s (EMG), with OTAO
+still 4.1 and 6.4 mV from VREF at the ends of the ECG run's two windows and
+3.0 and 1.1 mV in EMG; at fast_hot in EMG in 0.03 and 0.04 s. At fast_hot in
+ECG the transient stops at the RANGE step (t = 20 s, "timestep too small" in
+the substrate junction of an AP well half, ``xwells.xdwpa``), with a 1 us
+edge and with a 10 us edge alike. Why the extracted core settles five times
+slower at tt has not been traced; the run is listed in ``signoff/pending``.
+

@@ -37,13 +37,18 @@ KINDS = {
                 "end 2 resistance thermal noise"],
     "gate": ["igs", "igd"],
 }
+# The extracted core is flat, its devices numbered (xcore.x0, xcore.x1, ...),
+# so that its noise is one group; the split by device group comes from a run
+# on the schematic (signoff sim ... noise --schematic).
+EXTRACTED = re.compile(r"^xcore\.x\d+$")
+EXTRACTED_GROUPS = {"core": ["xcore"], "bias": ["xbias"], "buffers": ["xbuf", "xref"]}
 SERVO = "xservo"
 SUFFIXES = sorted(((suffix, kind) for kind, suffixes in KINDS.items() for suffix in suffixes),
                   key=lambda pair: -len(pair[0]))
 
 
-def group_of(path):
-    for group, prefixes in GROUPS.items():
+def group_of(path, groups=GROUPS):
+    for group, prefixes in groups.items():
         if any(path == prefix or path.startswith(prefix + ".") for prefix in prefixes):
             return group
     return None
@@ -54,8 +59,7 @@ def shares(plot, channel="xch."):
     total_in = plot["v(inoise_total)"].real[0]
     if not (total_out > 0 and total_in > 0):
         raise MeasurementError("integrated noise is not positive")
-    power = {group: 0.0 for group in GROUPS}
-    found = {group: 0 for group in GROUPS}
+    devices = []
     for name, values in plot.vectors.items():
         match = DEVICE.match(name)
         if not match or not match["path"].startswith(channel):
@@ -63,17 +67,26 @@ def shares(plot, channel="xch."):
         path = match["path"][len(channel):]
         if path.startswith(SERVO + "."):
             continue
-        group = group_of(path)
+        devices.append((path, values.real[0]))
+    core = [path for path, _ in devices if path.startswith("xcore.")]
+    extracted = [path for path in core if EXTRACTED.match(path)]
+    if extracted and len(extracted) != len(core):
+        raise MeasurementError(f"the core mixes extracted devices ({extracted[0]}) with schematic ones")
+    groups = EXTRACTED_GROUPS if extracted else GROUPS
+    power = {group: 0.0 for group in groups}
+    found = {group: 0 for group in groups}
+    for path, value in devices:
+        group = group_of(path, groups)
         if not group:
             raise MeasurementError(f"device {path} belongs to no group")
-        power[group] += values.real[0] ** 2
+        power[group] += value ** 2
         found[group] += 1
-    missing = [group for group in GROUPS if not found[group]]
+    missing = [group for group in groups if not found[group]]
     if missing:
         raise MeasurementError(f"no noise contributions found for {', '.join(missing)}")
     scale = total_in / total_out
     figures = {}
-    for group in GROUPS:
+    for group in groups:
         figures[f"vn_{group}_uvrms"] = math.sqrt(power[group]) * scale * 1e6
         figures[f"{group}_share_pct"] = 100 * power[group] / total_out ** 2
     return figures

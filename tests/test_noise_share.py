@@ -87,6 +87,22 @@ def test_wrong_channel_prefix(tmp_path):
         shares(noise_case(tmp_path / "noise.raw", channel="xother."))
 
 
+EXTRACTED_LEVELS = {"xcore.x0": 3e-6, "xcore.x17": 4e-6, "xbias.xm1": 1e-8, "xbuf.xm1": 1e-8}
+
+
+def test_extracted_core_is_one_group(tmp_path):
+    figures = shares(noise_case(tmp_path / "noise.raw", EXTRACTED_LEVELS))
+    assert_only(figures["vn_core_uvrms"], 5e-6 / GAIN * 1e6)
+    assert "vn_pair_uvrms" not in figures
+    assert sum(value for name, value in figures.items() if name.endswith("_share_pct")) == pytest.approx(100)
+
+
+def test_extracted_and_schematic_core_mixed(tmp_path):
+    levels = dict(EXTRACTED_LEVELS, **{"xcore.xota.xm1": 1e-6})
+    with pytest.raises(MeasurementError, match="mixes extracted devices"):
+        shares(noise_case(tmp_path / "noise.raw", levels))
+
+
 def test_zero_total(tmp_path):
     levels = {device: 0.0 for device in LEVELS}
     with pytest.raises(MeasurementError, match="not positive"):

@@ -249,56 +249,5 @@ C {lab_pin.sym} 2280 740 0 0 {name=l150 lab=NBR}
 C {lab_pin.sym} 2320 770 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 2320 740 0 1 {name=l152 lab=VSS}
 T {1 NBR unit} 2360 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 3300 -400 0 0 {name=DWP model=isolbox l=32u w=32u spiceprefix=X}
-C {lab_pin.sym} 3300 -460 0 1 {name=l153 lab=AP}
-C {lab_pin.sym} 3300 -400 0 1 {name=l154 lab=AP}
-C {lab_pin.sym} 3300 -340 0 1 {name=l155 lab=VSS}
-T {substrate junction of the AP wells, both halves, about 32 by 32 um: the kit's isolbox with its p-well terminal on the well, which leaves its ddnwpsub diode alone} 3340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 3300 -200 0 0 {name=DWN model=isolbox l=32u w=32u spiceprefix=X}
-C {lab_pin.sym} 3300 -260 0 1 {name=l156 lab=AN}
-C {lab_pin.sym} 3300 -200 0 1 {name=l157 lab=AN}
-C {lab_pin.sym} 3300 -140 0 1 {name=l158 lab=VSS}
-T {same for the AN wells} 3340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3300 0 0 0 {name=CX1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3300 -30 0 1 {name=l159 lab=X1}
-C {lab_pin.sym} 3300 30 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=CX2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3500 -30 0 1 {name=l161 lab=X2}
-C {lab_pin.sym} 3500 30 0 1 {name=l162 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3700 0 0 0 {name=CY1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3700 -30 0 1 {name=l163 lab=Y1}
-C {lab_pin.sym} 3700 30 0 1 {name=l164 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3900 0 0 0 {name=CY2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3900 -30 0 1 {name=l165 lab=Y2}
-C {lab_pin.sym} 3900 30 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 140 0 0 {name=CG1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3300 110 0 1 {name=l167 lab=VG1}
-C {lab_pin.sym} 3300 170 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3500 140 0 0 {name=CG2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3500 110 0 1 {name=l169 lab=VG2}
-C {lab_pin.sym} 3500 170 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3700 140 0 0 {name=CF1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3700 110 0 1 {name=l171 lab=F1}
-C {lab_pin.sym} 3700 170 0 1 {name=l172 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3900 140 0 0 {name=CF2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3900 110 0 1 {name=l173 lab=F2}
-C {lab_pin.sym} 3900 170 0 1 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 280 0 0 {name=CO model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3300 250 0 1 {name=l175 lab=OTAO}
-C {lab_pin.sym} 3300 310 0 1 {name=l176 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3500 280 0 0 {name=CT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3500 250 0 1 {name=l177 lab=T}
-C {lab_pin.sym} 3500 310 0 1 {name=l178 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3700 280 0 0 {name=CPG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3700 250 0 1 {name=l179 lab=PG}
-C {lab_pin.sym} 3700 310 0 1 {name=l180 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3900 280 0 0 {name=CQS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3900 250 0 1 {name=l181 lab=QS}
-C {lab_pin.sym} 3900 310 0 1 {name=l182 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 420 0 0 {name=CQP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3300 390 0 1 {name=l183 lab=SERVOP}
-C {lab_pin.sym} 3300 450 0 1 {name=l184 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3500 420 0 0 {name=CQN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3500 390 0 1 {name=l185 lab=SERVON}
-C {lab_pin.sym} 3500 450 0 1 {name=l186 lab=VSS}
-T {CQP and CQN are the wells of MQ1 and MQ2 to substrate} 3300 600 0 0 0.2 0.2 {}
+T {The input wells' junction to the substrate is no device that Magic extracts: it is carried beside the core, sized to the drawn wells, by exg_wells.
+Wire loads come from the extracted core; this schematic has none.} 3300 -400 0 0 0.3 0.3 {}

@@ -22,6 +22,3 @@ T {mirror image of M1} 60 190 0 0 0.2 0.2 {}
 T {the shared well sits on B, the driven side: its substrate junction then leaks into a
 driven node, while on the middle node the same leakage pulls the middle node away and R
 falls from 157 to 18 Tohm at tt and from 3.3 to 0.08 Tohm at ff and 70 C} 760 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 270 0 1 {name=l11 lab=mid}
-C {lab_pin.sym} 700 330 0 1 {name=l12 lab=VSS}

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Measure two of the kit's rules on a drawn GDS, apart from the kit's own deck.
+
+LU.b: every part of an N+ active area outside an n-well lies within 20 um of a
+substrate tie (a contacted P+ active area outside an n-well).
+
+Wide-metal spacing: beside a line wider than 0.3 um on Metal1, or 0.39 um on
+Metal2 to Metal5, the space is at least 0.22 um (Metal1) or 0.24 um (Metal2 to
+Metal5) over a parallel run above 1 um, and 0.6 um on Metal2 to Metal5 where
+both the width and the run pass 10 um; on TopMetal2, beside a line wider than
+5 um, 5 um over a run above 50 um.
+
+Prints one count per rule as "name = number", and exits non-zero when the file
+or its top cell can't be read.
+"""
+import argparse
+import sys
+
+import klayout.db as db
+
+# SG13G2 GDS layers (layer, datatype)
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
+          "topmetal2": (134, 0)}
+
+LU_B_UM = 20.0
+# name: (layer, wider than, space, run above); the 0.6 um rule also needs the width past 10 um
+WIDE_RULES = [
+    ("m1_wide", "metal1", 0.3, 0.22, 1.0),
+    ("m2_wide", "metal2", 0.39, 0.24, 1.0),
+    ("m3_wide", "metal3", 0.39, 0.24, 1.0),
+    ("m4_wide", "metal4", 0.39, 0.24, 1.0),
+    ("m5_wide", "metal5", 0.39, 0.24, 1.0),
+    ("m2_wide10", "metal2", 10.0, 0.6, 10.0),
+    ("m3_wide10", "metal3", 10.0, 0.6, 10.0),
+    ("m4_wide10", "metal4", 10.0, 0.6, 10.0),
+    ("m5_wide10", "metal5", 10.0, 0.6, 10.0),
+    ("tm2_wide", "topmetal2", 5.0, 5.0, 50.0),
+]
+
+
+class RuleError(Exception):
+    pass
+
+
+def load(path):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"can't read {path}: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RuleError(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def region(layout, top, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def um(layout, value):
+    return int(round(value / layout.dbu))
+
+
+def lu_b(layout, top, distance=LU_B_UM):
+    """N+ active outside the n-well that lies farther than distance from every substrate tie."""
+    activ = region(layout, top, ACTIV)
+    nwell = region(layout, top, NWELL)
+    psd = region(layout, top, PSD)
+    cont = region(layout, top, CONT)
+    outside = activ - nwell
+    nplus = outside - psd
+    ties = (outside & psd).interacting(cont)
+    # sized as an octagon, whose flats lie at the full distance: a point counted
+    # as near is within the distance, never beyond it
+    reach = ties.sized(um(layout, distance), um(layout, distance), 2)
+    return nplus - reach
+
+
+def wide_space(layout, top, layer, wider, space, run):
+    """Pairs of facing edges closer than space, over a run above run, where one side is wider than wider."""
+    metal = region(layout, top, METALS[layer])
+    if metal.is_empty():
+        return []
+    half = um(layout, wider / 2) + 1
+    wide = metal.sized(-half).sized(half) & metal
+    if wide.is_empty():
+        return []
+    pairs = metal.space_check(um(layout, space), False, db.Metrics.Projection, None, um(layout, run))
+    wide_edges = wide.edges()
+    found = []
+    for pair in pairs.each():
+        sides = db.Edges([pair.first, pair.second])
+        if not sides.interacting(wide_edges).is_empty() or not sides.inside_part(wide).is_empty():
+            found.append(pair)
+    return found
+
+
+def measure(path):
+    layout, top = load(path)
+    figures = {"lu_b_violations": lu_b(layout, top).count()}
+    for name, layer, wider, space, run in WIDE_RULES:
+        figures[f"{name}_violations"] = len(wide_space(layout, top, layer, wider, space, run))
+    figures["wide_space_violations"] = sum(figures[f"{rule[0]}_violations"] for rule in WIDE_RULES)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.gds)
+    except RuleError as error:
+        print(f"kit_rules: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

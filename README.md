@@ -14,46 +14,52 @@ LAIMER-EXG is one biopotential front-end channel for a wearable ECG and EMG patc
  VDD/VSS divider --> vref_buf --> VREF
 ```
 
-The channel is a schematic at every corner, with the servo in place. It meets its gain and function at tt and slow_cold, both band edges and every loop margin at every corner, and both power rows. At 70 C the input wells leak 1.5 to 1.9 nS, so the servo, which must cross at twice the wells' own corner, sets a high-pass near 23 Hz in ECG and 37 Hz in EMG, and the ECG gain and the 40 Hz transient gain fall below 33 dB there. The noise rows, the aux chain's levels, the model, the drawn core and the datasheet are open, and every figure not met is listed in `signoff/pending`.
+The channel runs at every corner with its core drawn and extracted and the servo in place. It meets its gain and function at tt and slow_cold, both band edges and every loop margin at every corner, and both power rows. At 70 C the input wells leak 1.5 to 1.9 nS, so the servo, which must cross at twice the wells' own corner, sets a high-pass near 23 Hz in ECG and 39 Hz in EMG, and the ECG gain and the 40 Hz transient gain fall below 33 dB there. The noise rows, the aux chain's levels, the model and the datasheet are open, and every figure not met is listed in `signoff/pending`.
 
 ## Results
 
-Schematic, with the kit's estimated wire loads and the input wells' substrate junctions. The worst figure over the four corners (tt; slow_cold: ss, 0.55 V, 0 C; fast_hot: ff, 0.7 V, 70 C; fast_hot_low: ff, 0.55 V, 70 C) is given beside the tt figure, with its corner. All come from one run of `signoff run signoff/exg_channel.toml` on 2026-12-25; no figure comes from an extracted layout or from the model.
+All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-12-25, except the two rows of the core alone, from `signoff run signoff/exg_core.toml` the same day; none comes from the model. The netlist column says what was simulated: "extracted" is the channel with its core (`exg_core`) extracted from the drawn layout and the other blocks as schematics; "schematic" is a block bench that takes `epfp_ota`, `pseudo_res` or a buffer apart, on their schematics (without wire loads, with the input wells' substrate junctions of `spice/exg_wells.spice`). The worst figure over the four corners (tt; slow_cold: ss, 0.55 V, 0 C; fast_hot: ff, 0.7 V, 70 C; fast_hot_low: ff, 0.55 V, 70 C) is given beside the tt figure, with its corner.
 
-| Figure | ECG tt | ECG worst | EMG tt | EMG worst | Limit |
-|---|---|---|---|---|---|
-| midband gain (band maximum) | 33.30 dB | 32.03 dB, fast_hot_low | 33.36 dB | 33.36 dB, tt | 33 to 35 dB |
-| transient gain, 1 mV at 40 Hz | 33.20 dB | 31.28 dB, fast_hot_low | 33.31 dB | 31.52 dB, fast_hot | 33 to 35 dB |
-| transient gain, 5 mismatch samples at tt | 33.10 to 33.41 dB over both ranges | | | | 33 to 35 dB |
-| f_H | 343 Hz | 311 to 396 Hz | 3012 Hz | 2162 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
-| f_L | 1.02 Hz | 23.0 Hz, fast_hot | 0.95 Hz | 36.8 Hz, fast_hot | 0.5 Hz or less |
-| input noise | 69.8 uVrms | 756 uVrms, fast_hot | 153 uVrms | 153 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
-| OTA loop phase margin | 97 deg | 94 deg, slow_cold | 124 deg | 114 deg, slow_cold | 55 deg or more |
-| servo loop phase margin | 82 deg | 68 deg, fast_hot | 80 deg | 61 deg, slow_cold | 60 deg or more |
-| output buffer phase margin | 92 deg | 90 deg, slow_cold | 90 deg | 90 deg, tt | 55 deg or more |
-| reference buffer phase margin | 72 deg | 71 deg, slow_cold | 71 deg | 71 deg, tt | 55 deg or more |
-| supply power | 51.6 nW | | 341.7 nW | | 60 nW, 350 nW |
-| latch ratio | 0.69 | 0.71, slow_cold | 0.70 | 0.71, slow_cold | 0.85 or less |
-| Gm against the EPFP prediction | -15.4% | -31.3%, fast_hot | -13.2% | -24.1%, slow_cold | within 20% |
-| Gm(EMG)/Gm(ECG) | 10.1 | 9.86, slow_cold | | | 9.5 or more |
-| servo full scale at the input | 33.9 mV | 23.8 mV, fast_hot_low | 34.3 mV | 23.2 mV, slow_cold | 40 mV or more |
-| Vsd(M1) | 4.57 UT | 3.09 UT, fast_hot | 6.07 UT | 4.64 UT, fast_hot | 4 UT or more |
-| tail | 7.17 UT | 6.53 UT, fast_hot_low | 5.54 UT | 3.56 UT, slow_cold | 4 UT or more |
-| Vsd(M5) | 5.59 UT | 1.73 UT, fast_hot_low | 8.47 UT | 4.56 UT, fast_hot_low | 4 UT or more |
-| largest forward bias in an input well | 3.34 UT | 3.74 UT, slow_cold | 4.04 UT | 4.43 UT, slow_cold | 3 UT or less |
+| Figure | Netlist | ECG tt | ECG worst | EMG tt | EMG worst | Limit |
+|---|---|---|---|---|---|---|
+| midband gain (band maximum) | extracted | 33.30 dB | 32.19 dB, fast_hot_low | 33.39 dB | 33.39 dB, tt | 33 to 35 dB |
+| transient gain, 1 mV at 40 Hz | extracted | 33.21 dB | 31.35 dB, fast_hot_low | 33.35 dB | 31.46 dB, fast_hot | 33 to 35 dB |
+| transient gain, 5 mismatch samples at tt | extracted | 33.15 to 33.44 dB over both ranges | | | | 33 to 35 dB |
+| f_H | extracted | 326 Hz | 292 to 371 Hz | 3273 Hz | 2081 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
+| f_L | extracted | 1.06 Hz | 24.1 Hz, fast_hot | 0.99 Hz | 39.2 Hz, fast_hot | 0.5 Hz or less |
+| input noise | extracted | 72.2 uVrms | 745 uVrms, fast_hot | 158 uVrms | 158 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
+| OTA loop phase margin | extracted | 94 deg | 92 deg, slow_cold | 106 deg | 106 deg, slow_cold | 55 deg or more |
+| servo loop phase margin | extracted | 82 deg | 68 deg, fast_hot | 81 deg | 63 deg, slow_cold | 60 deg or more |
+| output buffer phase margin | schematic | 92 deg | 90 deg, slow_cold | 90 deg | 90 deg, tt | 55 deg or more |
+| reference buffer phase margin | schematic | 72 deg | 71 deg, slow_cold | 71 deg | 71 deg, tt | 55 deg or more |
+| supply power | extracted | 51.8 nW | | 343.8 nW | | 60 nW, 350 nW |
+| core Gm, AP and AN to OTAO, core alone | extracted | 542 nS | 376 nS, fast_hot_low | 5524 nS | 4485 nS, fast_hot_low | 300 nS or more |
+| core area (bounding box) | drawn | 115,967 um2 | | | | 80,000 um2 (stretch) |
+| latch ratio | schematic | 0.69 | 0.71, slow_cold | 0.70 | 0.71, slow_cold | 0.85 or less |
+| Gm against the EPFP prediction | schematic | -14.6% | -30.5%, fast_hot | -12.0% | -23.8%, slow_cold | within 20% |
+| Gm(EMG)/Gm(ECG) | schematic | 10.2 | 9.88, slow_cold | | | 9.5 or more |
+| servo full scale at the input | schematic | 33.9 mV | 23.8 mV, fast_hot_low | 34.2 mV | 23.2 mV, slow_cold | 40 mV or more |
+| Vsd(M1) | schematic | 4.57 UT | 3.10 UT, fast_hot | 6.07 UT | 4.65 UT, fast_hot | 4 UT or more |
+| tail | schematic | 7.17 UT | 6.52 UT, fast_hot_low | 5.54 UT | 3.56 UT, slow_cold | 4 UT or more |
+| Vsd(M5) | schematic | 5.59 UT | 1.73 UT, fast_hot_low | 8.47 UT | 4.57 UT, fast_hot_low | 4 UT or more |
+| largest forward bias in an input well | schematic | 3.33 UT | 3.74 UT, slow_cold | 4.03 UT | 4.43 UT, slow_cold | 3 UT or less |
 
-Under mismatch at tt the servo holds OTAO within 3.3 mV of VREF, and at fast_hot_low the OTA's DC loop keeps OTAO within 10.8 mV (3 sigma of 20 samples). After VDD ramps up, OTAO settles within 1 mV in 0.22 s at tt, 0.04 s at fast_hot and 1 to 15 s at slow_cold, where the servo crosses at 9 to 30 mHz (`make powerup`; design notes, corner crossings and power-up).
+Under mismatch at tt the servo holds OTAO within 3.3 mV of VREF, and at fast_hot_low the OTA's DC loop keeps OTAO within 10.8 mV (3 sigma of 20 samples); both are schematic block benches. Power-up is in the design notes (corner crossings and power-up; drawn core).
+
+The drawn core (`layout/exg_core.tcl`, `make layout`) has no DRC error in the kit's deck, matches its schematic in LVS, and is 115,967 um2, of which the capacitor array takes about 62,000 um2:
+
+![exg_core layout](doc/exg_core_layout.png)
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Two commands do the whole set-up on a fresh machine:
+The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`; the tests and the layout picture use KLayout's Python module, which `make test` installs into build/venv. Only a run whose last line is SIGNOFF PASS is signed off. Two commands do the whole set-up on a fresh machine:
 
 ```
-make tran    # netlists every cell and runs the whole-channel transient at tt, printing its gain
+make tran    # netlists every cell, draws the core and runs the whole-channel transient at tt, printing its gain
 make test    # builds a Python environment in build/venv and runs the tests
 ```
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+`make layout` draws the core into `build/layout/exg_core.gds` and writes the schematic it is matched against, `build/spice/exg_core.spice`; `make doc/exg_core_layout.png` draws the picture above from it. `make signoff` runs `signoff run` on each configuration in `signoff/`: `exg_channel.toml` judges the specification's rows on the channel, `exg_core.toml` the drawn core's DRC, LVS, planted layout fault and its own row. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
 
 Two targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
 
@@ -64,13 +70,14 @@ Two targets run outside CI. `CORNERS=` on the command line narrows either to som
 
 | Cell | Kind | Content |
 |---|---|---|
-| `epfp_ota` | xschem | EPFP input stage, level-shift followers, aux amplifier with the servo's correction stage, folded cascode output, cascode bias, input wells' substrate junctions |
+| `epfp_ota` | xschem | EPFP input stage, level-shift followers, aux amplifier with the servo's correction stage, folded cascode output, cascode bias |
 | `pseudo_res` | xschem | two series sg13_hv_pmos of 0.3/20 um, their shared well on the driven terminal |
 | `out_buf` | xschem | bulk-driven follower with a range-switched tail and its rppd isolation resistor |
 | `vref_buf` | xschem | diode divider and bulk-driven follower |
 | `bias_gen` | xschem | IBIAS input, unit mirrors, RANGE inverters, switched EMG branches |
 | `dc_servo` | xschem | fully differential integrator of OTAO against VREF through hv pseudo-resistors, with a common-mode loop on SERVOP and SERVON |
-| `exg_core` | SPICE, `spice/exg_core.spice` | OTA, both pseudo-resistors and the capacitor array (Cin 100 units, Cf 2, CL 16) |
+| `exg_core` | SPICE, `spice/exg_core.spice`; drawn by `layout/exg_core.tcl` | OTA, both pseudo-resistors and the capacitor array (Cin 100 units, Cf 2, CL 16, and a ring of 68 dummy units); the channel simulates its extracted layout |
+| `exg_wells` | SPICE, `spice/exg_wells.spice` | the input wells' substrate junctions, which Magic does not extract, as the kit's isolbox sized to the drawn wells |
 | `exg_caps` | SPICE, generated by `scripts/cap_array.py` | Cin, Cf and CL as separate 200 fF cap_cmim units |
 | `exg_channel` | SPICE, `spice/exg_channel.spice` | core, servo, buffers and bias |
 
@@ -85,30 +92,31 @@ Two targets run outside CI. `CORNERS=` on the command line narrows either to som
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts/gm.py`. The CPU time is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them.
+Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts/gm.py`. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
 
 | Bench | Measures | CPU time |
 |---|---|---|
-| `ac` | band maximum from 0.1 Hz, f_H, f_L | 2 s |
-| `noise` | input noise, each device group's share and the split into flicker, junction, thermal, gate and servo noise | 3 s |
-| `loop` | OTA loop gain by a loop break at FB | 2 s |
-| `loop_servo` | servo loop gain, broken at the servo's OTAO input | 2 s |
-| `loop_buffer` | output buffer loop into the ADC load, its closed-loop time constant and supply current | 2 s |
-| `loop_vref` | reference buffer loop | 2 s |
-| `power` | supply power from a transient | 36 s |
-| `tran` | whole channel, 1 mV at 40 Hz through 1 Mohm per input, 20 cycles, 5 mismatch samples | 133 s |
-| `cmrr` | CMRR at 50 Hz, 8 mismatch samples per range | 10 s |
-| `ota_dc` | OTA levels in UT, X's window, forward bias in the input wells, junction current, well conductance and width, offset at OTAO, 20 mismatch samples | 23 s |
-| `servo` | OTAO against VREF with the servo closed, 5 mismatch samples, and the integrator's leakage times R_s | 6 s |
-| `servo_range` | the offset that the servo's full swing corrects, referred to the input | 4 s |
-| `followers` | both buffers' gain at VREF and +- 75 mV | 2 s |
-| `gm` | n, eta, a, Gm against its prediction, Gm step, latch ratio | 3 s |
-| `bias` | unit currents and the RANGE step | 2 s |
-| `pseudo_res` | pseudo-resistance at half supply | 1 s |
-| `powerup` (`sim/powerup.toml`) | settling after VDD ramps up and after RANGE flips | 10 s |
-| `servo_block` (`sim/servo.toml`) | `dc_servo` alone: integrator unity frequency and R_s, output swing, offset, leakage times R_s, own noise, supply current | 3 s |
+| `ac` | band maximum from 0.1 Hz, f_H, f_L | 3.6 s |
+| `noise` | input noise, its split into flicker, junction, thermal, gate and servo noise, and each device group's share (on the extracted core the core is one group; the split by group needs `--schematic`) | 5.1 s |
+| `loop` | OTA loop gain by a loop break at FB | 5.2 s |
+| `loop_servo` | servo loop gain, broken at the servo's OTAO input | 3.8 s |
+| `loop_buffer` | output buffer loop into the ADC load, its closed-loop time constant and supply current | 1.3 s |
+| `loop_vref` | reference buffer loop | 1.3 s |
+| `power` | supply power from a transient | 105 s |
+| `tran` | whole channel, 1 mV at 40 Hz through 1 Mohm per input, 20 cycles, 5 mismatch samples | 640 s |
+| `cmrr` | CMRR at 50 Hz, 8 mismatch samples per range | 23 s |
+| `ota_dc` | OTA levels in UT, X's window, forward bias in the input wells, junction current, well conductance and width, offset at OTAO, 20 mismatch samples | 32 s |
+| `servo` | OTAO against VREF with the servo closed, 5 mismatch samples, and the integrator's leakage times R_s | 5.3 s |
+| `servo_range` | the offset that the servo's full swing corrects, referred to the input | 4.1 s |
+| `followers` | both buffers' gain at VREF and +- 75 mV | 2.3 s |
+| `gm` | n, eta, a, Gm against its prediction, Gm step, latch ratio | 3.2 s |
+| `bias` | unit currents and the RANGE step | 1.3 s |
+| `pseudo_res` | pseudo-resistance at half supply | 1.1 s |
+| `core_gm` (`signoff/exg_core.toml`) | the extracted core alone: open-loop Gm from AP and AN to OTAO, output current at balance | 3.1 s |
+| `powerup` (`sim/powerup.toml`) | settling after VDD ramps up and after RANGE flips; CPU time for ECG alone | 11 s |
+| `servo_block` (`sim/servo.toml`) | `dc_servo` alone: integrator unity frequency and R_s, output swing, offset, leakage times R_s, own noise, supply current | 2.7 s |
 
-Channel benches find their operating point by Newton's method with gmin and source stepping and no settling transient, from a hint for every main node, typed out by `scripts/hints.py` into `benches/hints/` from a settled power-up at slow_cold. They take reltol = 1e-3 and a 100 uV voltage tolerance for it, because the servo's integrator nodes and the input wells carry femtosiemens at slow_cold (design notes, operating point, as found now).
+Channel benches find their operating point by Newton's method with gmin and source stepping and no settling transient, from a hint for every main node, typed out by `scripts/hints.py` into `benches/hints/` from a settled power-up at slow_cold; the hints name the extracted core's nets (`xota_x1` for the schematic's `xota.x1`). They take reltol = 1e-3 and a 100 uV voltage tolerance for it, because the servo's integrator nodes and the input wells carry femtosiemens at slow_cold (design notes, operating point, as found now).
 
 ## Documents
 
