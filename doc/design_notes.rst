@@ -943,7 +943,7 @@ fast_hot_low_swapped in ECG; the tail at 2.68 UT (fs_cold EMG), 2.99 UT
 in ECG at sf_hot and fast_hot_low_swapped; X below its window in EMG at
 fast_cold_low, sf_cold, fs_cold, fs_hot and slow_cold_swapped and in ECG at
 fs_cold and slow_cold_swapped; and the well's forward bias above 3 UT at most
-crossings. ``tran`` has not been run at the crossings with the servo.
+crossings. ``tran`` at the crossings is in the section on the drawn core.
 
 Drawn core
 ----------
@@ -964,8 +964,8 @@ over several instances (MF1 and MF2 as four of six fingers, M1 to M6 as two
 halves).
 
 ``signoff run signoff/exg_core.toml``: no DRC error in the kit's deck, LVS
-matching uniquely (63 devices after merging), the planted fault caught by
-LVS, and a bounding box of 115,967 um2, against the stretch row's 80,000 um2.
+matching uniquely (262 devices and 16 ports), the planted fault caught by
+LVS, and a bounding box of 136,740 um2, against the stretch row's 80,000 um2.
 The array takes about 62,000 um2 of it; the OTA's rows are 150 to 310 um long
 under it and the tracks run on to spines beyond the array, so about a third
 of the box is empty. The project's own script (``scripts/kit_rules.py``,
@@ -988,37 +988,95 @@ First failures of the extracted core:
   (``xcore.x0`` onwards) in no group and failed. The extracted core is now
   one group, ``core``; the split by device group comes from the schematic.
 - ``core_gm``, the core alone with its inputs, output and servo drive held,
-  found no operating point at slow_cold: with both ends of each
-  pseudo-resistor at VREF, their middle nodes carry no conductance that
-  Newton can hold, and even hints at the converged levels failed. With the
+  found no operating point at slow_cold. With both ends of each
+  pseudo-resistor at VREF, their middle nodes carry femtosiemens that Newton
+  cannot hold, and even hints at the converged levels failed; with the
   inputs 5 mV above VREF, where the wells' leakage holds them in the channel,
-  Newton finds the point at every corner, from the main OTA hints less VG1
-  and VG2. In kind analog every cell of a bench needs a layout, so
-  ``core_gm`` sets the bias lines by diode-connected units of bias_gen's
-  sizes fed 1 nA each, as bias_gen does from the 5 nA reference.
+  Newton still found the point only from some hints, and a new drawing moved
+  which. With the middle nodes hinted halfway between their ends it finds
+  the point at every corner, from the main OTA hints. In kind analog every
+  cell of a bench needs a layout, so ``core_gm`` sets the bias lines by
+  diode-connected units of bias_gen's sizes fed 1 nA each, as bias_gen does
+  from the 5 nA reference.
 
-Figures at tt, extracted core against schematic (``signoff sim
-signoff/exg_channel.toml BENCH --corner tt --samples 0``; the schematic
-figures are those of the run before the layout, named in the sections
-above): band maximum 33.30 and 33.39 dB (33.30, 33.36 dB); f_H 326 Hz in ECG
-(343 Hz) and 3273 Hz in EMG (3012 Hz); noise 72.2 uVrms in ECG (69.8 uVrms);
-OTA loop margin 94 and 106 degrees (97, 124); servo loop margin 82 and 81
-degrees (82, 80); power 51.8 and 343.8 nW (51.6, 341.7 nW); 40 Hz transient
-gain 33.21 and 33.35 dB (33.20, 33.31 dB). Over the four corners the
-extracted core keeps every row that the schematic met (``signoff run
-signoff/exg_channel.toml``): the ECG edge 292 to 371 Hz, the EMG edge
-2081 Hz or more, and the servo's margin 63 degrees or more. The core alone
-has an open-loop Gm of 376 to 542 nS in ECG and 4485 to 5524 nS in EMG
-(``core_gm``).
+Figures at tt, extracted core against schematic (``signoff run
+signoff/exg_channel.toml``; the schematic figures are those of the run before
+the layout, named in the sections above): band maximum 33.36 and 33.45 dB
+(33.30, 33.36 dB); f_H 335 Hz in ECG (343 Hz) and 4041 Hz in EMG (3012 Hz);
+noise 71.6 uVrms in ECG (69.8 uVrms); OTA loop margin 93 and 95 degrees (97,
+124); servo loop margin 82 and 81 degrees (82, 80); power 51.8 and 343.8 nW
+(51.6, 341.7 nW); 40 Hz transient gain 33.26 and 33.40 dB (33.20, 33.31 dB).
+Over the four corners the extracted core keeps every row that the schematic
+met: the ECG edge 304 to 379 Hz, the EMG edge 2434 Hz or more, and the servo's
+margin 63 degrees or more. The core alone has an open-loop Gm of 376 to
+542 nS in ECG and 4485 to 5524 nS in EMG (``core_gm``).
 
-``make powerup`` on the extracted core: OTAO settles within 1 mV of VREF in
-1.15 s after VDD ramps up and 1.50 s after the RANGE step in ECG at tt
-(1.59 s and 1.87 s in EMG), against 0.22 s and 0.20 s on the schematic; at
-slow_cold in 15.6 and 18.0 s (ECG) and 18.8 and 17.2 s (EMG), with OTAO
-still 4.1 and 6.4 mV from VREF at the ends of the ECG run's two windows and
-3.0 and 1.1 mV in EMG; at fast_hot in EMG in 0.03 and 0.04 s. At fast_hot in
-ECG the transient stops at the RANGE step (t = 20 s, "timestep too small" in
-the substrate junction of an AP well half, ``xwells.xdwpa``), with a 1 us
-edge and with a 10 us edge alike. Why the extracted core settles five times
-slower at tt has not been traced; the run is listed in ``signoff/pending``.
+Routing of the inputs, attempts
+   ``make powerup`` on the first drawing settled OTAO within 1 mV of VREF in
+   1.15 s after VDD ramps up and 1.50 s after the RANGE step at tt in ECG,
+   against 0.20 s and 0.18 s for the schematic run the same way. Deleting the
+   extracted couplings to AP and AN from the netlist, by hand, brought back
+   0.19 s; deleting the others left 1.1 s. The inputs saw unequal
+   neighbours: AN beside INP's track (48 fF against 10 fF for AP and INN),
+   AP beside S6 (92 fF against 45 fF for AN and S5), AN beside VREF (60 fF
+   against 5 fF) and 272 fF to VSS against 225 fF. The difference is a
+   differential step on the inputs at power-up, which only the servo removes.
+
+   1. First drawing, tracks 0.6 um apart in the order the nets are met:
+      1.15 s and 1.50 s, as above; every row that the schematic met still
+      met (``signoff run``).
+   2. Tracks in mirrored order, each net of one half of the circuit at the
+      mirrored place of its partner, 0.6 um apart: 0.25 s and 0.24 s, but the
+      mirrored order put F1 beside VG1 and X1 beside Y2 for up to 300 um
+      (95 to 100 fF each, a terminal beside the gate of its own device), and the OTA loop's
+      margin fell to 47 degrees at tt in EMG, the ECG edge to 402 Hz at
+      fast_hot and the 40 Hz gain to 32.46 dB at tt (``signoff run``).
+   3. Mirrored order, 1.2 um apart: margins of 93 and 98 degrees and
+      0.20 s and 0.22 s, but AN's track beside FB's and OTAO's added 12 fF to
+      Cf- and the 40 Hz gain fell to 32.97 dB at tt in ECG
+      (``signoff sim ... tran``).
+   4. As 3, with AP and AN on the outer tracks of every channel and an empty
+      track beside each: 0.23 s and 0.19 s at tt in ECG, and the figures
+      above. This is the drawing now; the taller channels took the box from
+      115,967 to 136,740 um2.
+
+``make powerup`` on the drawn core as it is now: OTAO settles within 1 mV of
+VREF as below. At fast_hot in ECG the transient stops at the RANGE step
+(t = 20 s, "timestep too small" in the substrate junction of an AP well half,
+``xwells.xdwpa``), with a 1 us and with a 10 us edge alike; the run is listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, start
+     - after the VDD ramp
+     - after RANGE flips
+   * - tt, ECG
+     - 0.23 s
+     - 0.19 s
+   * - tt, EMG
+     - 0.09 s
+     - 0.16 s
+   * - slow_cold, ECG
+     - 2.7 s
+     - 13.9 s
+   * - slow_cold, EMG
+     - 12.8 s
+     - 10.7 s
+   * - fast_hot, EMG
+     - 0.02 s
+     - 0.01 s
+
+``make crossings BENCHES="tran servo ota_dc"`` with the drawn core: ``tran``
+runs on the extracted core at all eight crossings in both ranges. The 40 Hz
+gain is 33.07 to 34.47 dB at six of them; it is 32.98 dB at fast_cold_low in
+ECG, and 30.84 dB (ECG) and 30.54 dB (EMG) at fast_hot_low_swapped, where the
+input wells' leakage at 70 C puts the servo's high-pass near the signal, as
+at fast_hot_low. ``servo`` holds OTAO within 0.14 mV of VREF everywhere, the
+integrator's leakage within 0.71 mV times R_s. ``ota_dc`` (schematic OTA)
+gives what the section on corner crossings lists: Vsd(M1) 2.44 UT at sf_hot
+in ECG, the tail 2.68 UT at fs_cold in EMG, Vsd(M5) 1.73 to 1.98 UT in ECG at
+sf_hot and fast_hot_low_swapped, X below its window at seven crossings and
+the wells' forward bias above 3 UT at most.
 

@@ -186,15 +186,43 @@ proc row {x0 y0 groups} {
 set ::spine_nets {}
 array set ::spine_x {}
 array set ::spine_y {}
-proc channel {y0 spine_at} {
+# tracks run side by side for up to 300 um: at 1.2 um, not the least 0.6 um,
+# neighbours couple some 10 fF instead of 100 fF
+set ::pitch 1.2
+# the two halves of the circuit, so that each input sees the same neighbours
+array set ::mirror {AP AN AN AP INP INN INN INP VREF FB FB VREF RPM RNM RNM RPM X1 X2 X2 X1
+    Y1 Y2 Y2 Y1 F1 F2 F2 F1 VG1 VG2 VG2 VG1 S5 S6 S6 S5 QD1 QD2 QD2 QD1 E1 E2 E2 E1
+    OTAO PG PG OTAO SERVOP SERVON SERVON SERVOP}
+# order nets so that a pair sits at mirrored places, the others in the middle
+proc mirrored {nets} {
+    set left {}
+    set middle {}
+    set right {}
+    # the inputs take the outer tracks
+    if {"AP" in $nets} { set nets [concat AP [lsearch -all -inline -not -exact $nets AP]] }
+    foreach n $nets {
+        if {$n in $left || $n in $right} continue
+        if {[info exists ::mirror($n)] && $::mirror($n) in $nets} {
+            lappend left $n
+            set right [linsert $right 0 $::mirror($n)]
+        } else {
+            lappend middle $n
+        }
+    }
+    return [concat $left $middle $right]
+}
+proc channel {y0} {
     set nets {}
     foreach d $::drops {
         set n [lindex $d 0]
         if {[lsearch $nets $n] < 0} { lappend nets $n }
     }
+    set nets [mirrored $nets]
     set i 0
     foreach n $nets {
-        set yt [expr {$y0 + 0.45 + $i * 0.6}]
+        # an empty track between an input and its neighbour
+        if {$n eq "AN" && $i > 0} { incr i }
+        set yt [expr {$y0 + 0.45 + $i * $::pitch}]
         set xa 1e9; set xb -1e9
         foreach d $::drops {
             lassign $d dn dx dy
@@ -214,9 +242,10 @@ proc channel {y0 spine_at} {
         r metal3 [expr {$xa - 0.65}] [expr {$yt - 0.15}] [expr {$xb + 0.15}] [expr {$yt + 0.15}]
         set ::track($n) [list $xa $yt]
         incr i
+        if {$n eq "AP"} { incr i }
     }
     set ::drops {}
-    return [expr {$y0 + 0.45 + $i * 0.6 + 0.45}]
+    return [expr {$y0 + 0.45 + $i * $::pitch + 0.45}]
 }
 proc spines {} {
     foreach n [array names ::spine_y] {
@@ -381,7 +410,7 @@ foreach rw $rows {
 lappend seen {*}$cap_nets
 set k 0
 set spx0 340.0
-foreach n [lsort -unique $seen] {
+foreach n [mirrored [lsort -unique $seen]] {
     if {[llength [lsearch -all $seen $n]] > 1} {
         set ::spine_x($n) [expr {$spx0 + $k * 1.0}]
         set ::spine_y($n) {}
@@ -394,13 +423,13 @@ set right 0.0
 foreach rw $rows {
     lassign [row 0.0 $y $rw] rx top
     set right [expr {max($right, $rx)}]
-    set y [expr {[channel [expr {$top + 0.6}] 1] + 1.5}]
+    set y [expr {[channel [expr {$top + 0.6}]] + 1.5}]
 }
 # the capacitor array's channel, then the array above it
 set ychan $y
-set ay [expr {$ychan + [llength $cap_nets] * 0.6 + 3.0}]
+set ay [expr {$ychan + [llength $cap_nets] * $::pitch + 3.0}]
 lassign [cap_array 0.0 $ay $columns] ar at
-channel $ychan 1
+channel $ychan
 spines
 puts "rows right $right, array right $ar, spines from $spx0, top $at"
 

@@ -22,19 +22,19 @@ All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-
 
 | Figure | Netlist | ECG tt | ECG worst | EMG tt | EMG worst | Limit |
 |---|---|---|---|---|---|---|
-| midband gain (band maximum) | extracted | 33.30 dB | 32.19 dB, fast_hot_low | 33.39 dB | 33.39 dB, tt | 33 to 35 dB |
-| transient gain, 1 mV at 40 Hz | extracted | 33.21 dB | 31.35 dB, fast_hot_low | 33.35 dB | 31.46 dB, fast_hot | 33 to 35 dB |
-| transient gain, 5 mismatch samples at tt | extracted | 33.15 to 33.44 dB over both ranges | | | | 33 to 35 dB |
-| f_H | extracted | 326 Hz | 292 to 371 Hz | 3273 Hz | 2081 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
-| f_L | extracted | 1.06 Hz | 24.1 Hz, fast_hot | 0.99 Hz | 39.2 Hz, fast_hot | 0.5 Hz or less |
-| input noise | extracted | 72.2 uVrms | 745 uVrms, fast_hot | 158 uVrms | 158 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
-| OTA loop phase margin | extracted | 94 deg | 92 deg, slow_cold | 106 deg | 106 deg, slow_cold | 55 deg or more |
+| midband gain (band maximum) | extracted | 33.36 dB | 32.25 dB, fast_hot_low | 33.45 dB | 33.45 dB, tt | 33 to 35 dB |
+| transient gain, 1 mV at 40 Hz | extracted | 33.26 dB | 31.39 dB, fast_hot_low | 33.40 dB | 31.50 dB, fast_hot | 33 to 35 dB |
+| transient gain, 5 mismatch samples at tt | extracted | 33.17 to 33.57 dB over both ranges | | | | 33 to 35 dB |
+| f_H | extracted | 335 Hz | 304 to 379 Hz | 4041 Hz | 2434 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
+| f_L | extracted | 1.05 Hz | 24.0 Hz, fast_hot | 0.99 Hz | 39.2 Hz, fast_hot | 0.5 Hz or less |
+| input noise | extracted | 71.6 uVrms | 745 uVrms, fast_hot | 156 uVrms | 156 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
+| OTA loop phase margin | extracted | 93 deg | 91 deg, slow_cold | 95 deg | 95 deg, tt | 55 deg or more |
 | servo loop phase margin | extracted | 82 deg | 68 deg, fast_hot | 81 deg | 63 deg, slow_cold | 60 deg or more |
 | output buffer phase margin | schematic | 92 deg | 90 deg, slow_cold | 90 deg | 90 deg, tt | 55 deg or more |
 | reference buffer phase margin | schematic | 72 deg | 71 deg, slow_cold | 71 deg | 71 deg, tt | 55 deg or more |
 | supply power | extracted | 51.8 nW | | 343.8 nW | | 60 nW, 350 nW |
 | core Gm, AP and AN to OTAO, core alone | extracted | 542 nS | 376 nS, fast_hot_low | 5524 nS | 4485 nS, fast_hot_low | 300 nS or more |
-| core area (bounding box) | drawn | 115,967 um2 | | | | 80,000 um2 (stretch) |
+| core area (bounding box) | drawn | 136,740 um2 | | | | 80,000 um2 (stretch) |
 | latch ratio | schematic | 0.69 | 0.71, slow_cold | 0.70 | 0.71, slow_cold | 0.85 or less |
 | Gm against the EPFP prediction | schematic | -14.6% | -30.5%, fast_hot | -12.0% | -23.8%, slow_cold | within 20% |
 | Gm(EMG)/Gm(ECG) | schematic | 10.2 | 9.88, slow_cold | | | 9.5 or more |
@@ -46,7 +46,7 @@ All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-
 
 Under mismatch at tt the servo holds OTAO within 3.3 mV of VREF, and at fast_hot_low the OTA's DC loop keeps OTAO within 10.8 mV (3 sigma of 20 samples); both are schematic block benches. Power-up is in the design notes (corner crossings and power-up; drawn core).
 
-The drawn core (`layout/exg_core.tcl`, `make layout`) has no DRC error in the kit's deck, matches its schematic in LVS, and is 115,967 um2, of which the capacitor array takes about 62,000 um2:
+The drawn core (`layout/exg_core.tcl`, `make layout`) has no DRC error in the kit's deck, matches its schematic in LVS, and is 136,740 um2, of which the capacitor array takes about 62,000 um2:
 
 ![exg_core layout](doc/exg_core_layout.png)
 
@@ -92,7 +92,7 @@ Two targets run outside CI. `CORNERS=` on the command line narrows either to som
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts/gm.py`. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
+Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts/gm.py`. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The times were taken on the core's first drawing, which has the same devices and wider spacing of its tracks only. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
 
 | Bench | Measures | CPU time |
 |---|---|---|
