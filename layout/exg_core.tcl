@@ -183,7 +183,6 @@ proc row {x0 y0 groups} {
 # channels
 # every drop collected since the last channel rises (or falls) on Metal4 to
 # its net's Metal3 track here. A track runs on to its net's spine, if any.
-set ::spine_nets {}
 array set ::spine_x {}
 array set ::spine_y {}
 # tracks run side by side for up to 300 um: at 1.2 um, not the least 0.6 um,
