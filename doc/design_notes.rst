@@ -4,8 +4,8 @@ Design notes
 Each failure met while the channel was brought up is kept here with its cause
 and its fix. Figures come from the schematic, with the kit's estimated wire
 loads, in the run named beside them, except in the section on the drawn core,
-which says where a figure comes from the extracted layout. Nothing here comes
-from the model, which does not exist yet.
+which says where a figure comes from the extracted layout, and in the section
+on the model, which says where a figure comes from the model.
 
 Input stage
 -----------
@@ -969,7 +969,7 @@ LVS, and a bounding box of 136,740 um2, against the stretch row's 80,000 um2.
 The array takes about 62,000 um2 of it; the OTA's rows are 150 to 310 um long
 under it and the tracks run on to spines beyond the array, so about a third
 of the box is empty. The project's own script (``scripts/kit_rules.py``,
-run by the tests on the built layout) finds no N+ area outside a well beyond
+the ``kit_rules`` bench, below) finds no N+ area outside a well beyond
 20 um of a substrate tie and no space under the wide-line rules.
 
 Magic extracts no n-well to substrate junction, so the input wells'
@@ -1080,3 +1080,46 @@ in ECG, the tail 2.68 UT at fs_cold in EMG, Vsd(M5) 1.73 to 1.98 UT in ECG at
 sf_hot and fast_hot_low_swapped, X below its window at seven crossings and
 the wells' forward bias above 3 UT at most.
 
+
+Planted circuit faults
+----------------------
+
+Two slips a designer could make are planted by ``signoff run`` in a copy of
+the project, each a patch in ``tests/faults/``. Both were found by
+``signoff run signoff/exg_channel.toml --only faults`` on 2026-12-25, on the
+extracted core.
+
+``aux_outputs_crossed.patch`` crosses the aux amplifier's outputs to the wrong
+input gates (VG1 to M4, VG2 to M3) in the schematic of ``epfp_ota`` and, as a
+layout drawn from that schematic would, in ``layout/exg_core.tcl``, so that
+LVS still matches. The plan expected Gm to fall to about n/(n-1) gmb and
+fh_ecg to fail at every corner. Measured on the patched copy, the core's Gm
+falls only to 248 nS from 542 nS in ECG and to 2595 nS from 5524 nS in EMG
+(``signoff sim signoff/exg_core.toml core_gm --corner tt``), because the aux
+loop still follows the input through the cross-coupled followers. At tt the
+ECG edge falls to 205 Hz, still inside its row, and the midband gain to
+32.18 dB. The fault is caught by fh_ecg at 70 C, where the gain collapses to
+27.5 dB and the edge, taken 3 dB below that lower band gain, lies at 422 Hz at
+fast_hot and 415 Hz at fast_hot_low. It also misses gain and fh_emg
+(1353 Hz at tt).
+
+``emg_step_four_units.patch`` builds the EMG step of ``bias_gen`` with four
+extra mirror units instead of nine, so the range lines step by 5.03 instead
+of ten (``bias`` bench at tt on the patched copy). It is caught by fh_emg,
+which falls to 2143 Hz at tt and to 1394 Hz at fast_hot_low.
+
+Kit rules on the drawn core
+---------------------------
+
+``scripts/kit_rules.py`` measures two of the kit's rules on the GDS that
+``make layout`` writes, apart from the kit's own deck, and is the command of
+the ``kit_rules`` bench in ``signoff/exg_core.toml``. For LU.b it prints the
+largest distance from any N+ area outside a well to its nearest substrate tie,
+found by growing the ties by a disc inscribed in a 64-gon until every N+ area
+is covered, to 0.05 um. Because a tie guards against latch-up only on ground,
+the script also reads the extracted netlist that signoff made from the same
+layout and counts the NMOS devices whose bulk is not VSS. For the wide-line
+rules it counts the facing edges closer than each rule over its parallel run.
+On the drawn core (``signoff sim signoff/exg_core.toml kit_rules``,
+2026-12-25): 16.2 um to the farthest tie, no NMOS off ground among 86, and
+no space under any wide-line rule.

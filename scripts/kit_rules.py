@@ -2,7 +2,11 @@
 """Measure two of the kit's rules on a drawn GDS, apart from the kit's own deck.
 
 LU.b: every part of an N+ active area outside an n-well lies within 20 um of a
-substrate tie (a contacted P+ active area outside an n-well).
+substrate tie (a contacted P+ active area outside an n-well). The script prints
+the largest distance from any such N+ area to its nearest tie, and the number of
+areas beyond 20 um. A tie guards against latch-up only when it is on ground, so
+the script also reads the extracted netlist of the same layout and counts the
+NMOS devices whose bulk is not the ground port.
 
 Wide-metal spacing: beside a line wider than 0.3 um on Metal1, or 0.39 um on
 Metal2 to Metal5, the space is at least 0.22 um (Metal1) or 0.24 um (Metal2 to
@@ -10,10 +14,11 @@ Metal5) over a parallel run above 1 um, and 0.6 um on Metal2 to Metal5 where
 both the width and the run pass 10 um; on TopMetal2, beside a line wider than
 5 um, 5 um over a run above 50 um.
 
-Prints one count per rule as "name = number", and exits non-zero when the file
-or its top cell can't be read.
+Prints each figure as "name = number", and exits non-zero when a file or its
+top cell can't be read.
 """
 import argparse
+import math
 import sys
 
 import klayout.db as db
@@ -27,6 +32,10 @@ METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50,
           "topmetal2": (134, 0)}
 
 LU_B_UM = 20.0
+# resolution of the distance figure, and the corners of the disc that stands for a reach
+LU_B_STEP_UM = 0.05
+DISC_CORNERS = 64
+NMOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos")
 # name: (layer, wider than, space, run above); the 0.6 um rule also needs the width past 10 um
 WIDE_RULES = [
     ("m1_wide", "metal1", 0.3, 0.22, 1.0),
@@ -69,8 +78,15 @@ def um(layout, value):
     return int(round(value / layout.dbu))
 
 
-def lu_b(layout, top, distance=LU_B_UM):
-    """N+ active outside the n-well that lies farther than distance from every substrate tie."""
+def disc(layout, radius):
+    """A polygon inscribed in a circle of the radius, so that a reach never passes it."""
+    points = [db.Point(round(um(layout, radius) * math.cos(2 * math.pi * k / DISC_CORNERS)),
+                       round(um(layout, radius) * math.sin(2 * math.pi * k / DISC_CORNERS)))
+              for k in range(DISC_CORNERS)]
+    return db.Polygon(points)
+
+
+def lu_b_areas(layout, top):
     activ = region(layout, top, ACTIV)
     nwell = region(layout, top, NWELL)
     psd = region(layout, top, PSD)
@@ -78,10 +94,38 @@ def lu_b(layout, top, distance=LU_B_UM):
     outside = activ - nwell
     nplus = outside - psd
     ties = (outside & psd).interacting(cont)
-    # sized as an octagon, whose flats lie at the full distance: a point counted
-    # as near is within the distance, never beyond it
-    reach = ties.sized(um(layout, distance), um(layout, distance), 2)
-    return nplus - reach
+    return nplus, ties
+
+
+def beyond(layout, nplus, ties, distance):
+    """Parts of the N+ areas farther than distance from every tie."""
+    if ties.is_empty():
+        return nplus
+    return nplus - ties.minkowski_sum(disc(layout, distance))
+
+
+def lu_b(layout, top, distance=LU_B_UM):
+    """N+ active outside the n-well that lies farther than distance from every substrate tie."""
+    nplus, ties = lu_b_areas(layout, top)
+    return beyond(layout, nplus, ties, distance)
+
+
+def lu_b_distance(layout, top):
+    """Largest distance from any N+ area outside a well to its nearest tie, rounded up to the step."""
+    nplus, ties = lu_b_areas(layout, top)
+    if nplus.is_empty():
+        return 0.0
+    if ties.is_empty():
+        raise RuleError("N+ areas outside a well and no substrate tie")
+    box = nplus.bbox() + ties.bbox()
+    low, high = 0, int(math.ceil(math.hypot(box.width(), box.height()) * layout.dbu / LU_B_STEP_UM)) + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if beyond(layout, nplus, ties, middle * LU_B_STEP_UM).is_empty():
+            high = middle
+        else:
+            low = middle
+    return round(high * LU_B_STEP_UM, 3)
 
 
 def wide_space(layout, top, layer, wider, space, run):
@@ -105,19 +149,52 @@ def wide_space(layout, top, layer, wider, space, run):
 
 def measure(path):
     layout, top = load(path)
-    figures = {"lu_b_violations": lu_b(layout, top).count()}
+    figures = {"lu_b_um": lu_b_distance(layout, top), "lu_b_violations": lu_b(layout, top).count()}
     for name, layer, wider, space, run in WIDE_RULES:
         figures[f"{name}_violations"] = len(wide_space(layout, top, layer, wider, space, run))
     figures["wide_space_violations"] = sum(figures[f"{rule[0]}_violations"] for rule in WIDE_RULES)
     return figures
 
 
+def untied_nmos(path, cell, ground="VSS"):
+    """NMOS devices of the cell in a SPICE netlist whose bulk is not the ground net."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RuleError(f"can't read {path}: {error.strerror}")
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line)
+    inside, found, count = False, False, 0
+    for card in cards:
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) == 5 and positional[4].lower() in NMOS_MODELS:
+                count += positional[3].lower() != ground.lower()
+    if not found:
+        raise RuleError(f"{path} has no subcircuit {cell}")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
+    parser.add_argument("--netlist", help="the extracted netlist of the same layout")
+    parser.add_argument("--cell", default="exg_core", help="its subcircuit")
     args = parser.parse_args(argv)
     try:
         figures = measure(args.gds)
+        if args.netlist is not None:
+            figures["untied_nmos"] = untied_nmos(args.netlist, args.cell)
     except RuleError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -49,9 +50,39 @@ def test_lu_b_partly_out_of_reach_fails(tmp_path):
     assert figures["lu_b_violations"] == 1
 
 
+def test_lu_b_distance_to_the_far_corner(tmp_path):
+    # farthest point (17, 2) to the tie's corner (1, 1)
+    figures = kit_rules.measure(gds(tmp_path / "a.gds", ptap(0, 0) + nplus(15, 0)))
+    assert figures["lu_b_um"] == pytest.approx(math.hypot(16, 1), abs=0.1)
+
+
+def test_lu_b_distance_takes_the_farthest_area(tmp_path):
+    # unequal areas in both orders about the tie
+    left = ptap(30, 0) + nplus(2, 0) + nplus(45, 0)
+    right = ptap(30, 0) + nplus(52, 0) + nplus(20, 0)
+    assert kit_rules.measure(gds(tmp_path / "a.gds", left))["lu_b_um"] == pytest.approx(math.hypot(28, 1), abs=0.1)
+    assert kit_rules.measure(gds(tmp_path / "b.gds", right))["lu_b_um"] == pytest.approx(math.hypot(23, 1), abs=0.1)
+
+
+@pytest.mark.parametrize("end, expected", [(19.9, 0), (20.3, 1)])
+def test_lu_b_just_inside_and_outside(tmp_path, end, expected):
+    # a thin N+ strip level with the tie, ending at the given distance from its edge
+    shapes = ptap(0, 0) + [(1, 0, 5, 0.4, 1 + end, 0.6)]
+    figures = kit_rules.measure(gds(tmp_path / "a.gds", shapes))
+    assert figures["lu_b_violations"] == expected
+    assert figures["lu_b_um"] == pytest.approx(end, abs=0.1)
+
+
+def test_lu_b_without_any_tie_fails(tmp_path, capsys):
+    assert kit_rules.main([gds(tmp_path / "a.gds", nplus(0, 0))]) == 1
+    assert "no substrate tie" in capsys.readouterr().err
+
+
 def test_lu_b_tie_without_contact_is_no_tie(tmp_path):
-    shapes = [(1, 0, 0, 0, 1, 1), (14, 0, -0.2, -0.2, 1.2, 1.2)] + nplus(5, 0)
-    assert kit_rules.measure(gds(tmp_path / "a.gds", shapes))["lu_b_violations"] == 1
+    shapes = [(1, 0, 0, 0, 1, 1), (14, 0, -0.2, -0.2, 1.2, 1.2)] + ptap(30, 0) + nplus(5, 0)
+    figures = kit_rules.measure(gds(tmp_path / "a.gds", shapes))
+    assert figures["lu_b_violations"] == 1
+    assert figures["lu_b_um"] == pytest.approx(math.hypot(25, 1), abs=0.1)
 
 
 def test_lu_b_nplus_in_well_is_not_judged(tmp_path):
@@ -113,18 +144,40 @@ def test_two_top_cells_fail(tmp_path, capsys):
 def test_prints_every_rule(tmp_path, capsys):
     assert kit_rules.main([gds(tmp_path / "a.gds", ptap(0, 0))]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "lu_b_violations = 0"
-    assert len(lines) == 2 + len(kit_rules.WIDE_RULES)
+    assert lines[:2] == ["lu_b_um = 0.0", "lu_b_violations = 0"]
+    assert len(lines) == 3 + len(kit_rules.WIDE_RULES)
     assert lines[-1] == "wide_space_violations = 0"
+
+
+NETLIST = """* extracted
+.subckt core VDD VSS A
+X1 A A VSS VSS sg13_lv_nmos w=1u l=1u
+X2 A A VDD VDD sg13_lv_pmos w=1u l=1u
+X3 A A VSS
++ {bulk} sg13_hv_nmos w=1u l=1u
+.ends core
+"""
+
+
+@pytest.mark.parametrize("bulk, expected", [("VSS", 0), ("sub", 1)])
+def test_untied_nmos(tmp_path, capsys, bulk, expected):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(NETLIST.format(bulk=bulk))
+    assert kit_rules.main([gds(tmp_path / "a.gds", ptap(0, 0)), "--netlist", str(netlist), "--cell", "core"]) == 0
+    assert f"untied_nmos = {expected}" in capsys.readouterr().out.splitlines()
+
+
+def test_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(NETLIST.format(bulk="VSS"))
+    assert kit_rules.main([gds(tmp_path / "a.gds", ptap(0, 0)), "--netlist", str(netlist), "--cell", "other"]) == 1
+    assert "no subcircuit other" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert kit_rules.main([gds(tmp_path / "a.gds", ptap(0, 0)), "--netlist", str(tmp_path / "none.spice")]) == 1
 
 
 def test_total_counts_every_wide_rule(tmp_path):
     shapes = pair(8, 1.0, 0.2, 3.0) + pair(30, 0.5, 0.22, 2.0)
     assert kit_rules.measure(gds(tmp_path / "a.gds", shapes))["wide_space_violations"] == 2
-
-
-def test_drawn_core_meets_both_rules():
-    # the drawn core as make layout builds it; a missing file fails
-    figures = kit_rules.measure(str(ROOT / "build" / "layout" / "exg_core.gds"))
-    assert figures["lu_b_violations"] == 0
-    assert figures["wide_space_violations"] == 0
