@@ -13,7 +13,7 @@ CROSSINGS := sim/crossings.toml
 BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
 CORNERS ?=
 
-.PHONY: all netlist layout generated test tran signoff powerup crossings clean
+.PHONY: all netlist layout generated test tran signoff datasheet powerup crossings clean
 
 all: netlist layout
 
@@ -50,7 +50,7 @@ generated:
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest klayout
+	$(VENV)/bin/pip install -q numpy pytest klayout matplotlib
 
 test: netlist layout $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
@@ -60,6 +60,14 @@ tran: netlist layout
 
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the table from the runs that make signoff left, the plots from runs of their own
+datasheet: netlist layout $(VENV)/bin/pytest
+	@$(VENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
+	@status=0; \
+	$(VENV)/bin/python scripts/datasheet_table.py || status=1; \
+	$(VENV)/bin/python scripts/datasheet_plots.py || status=1; \
+	exit $$status
 
 powerup: netlist layout
 	@mkdir -p build/powerup
