@@ -214,8 +214,14 @@ def settling_plot(runs, path, date):
 # captions
 
 def captions(date, chosen, corner_list, window, noise):
-    channel = f"``signoff sim {CHANNEL} BENCH --corner CORNER --samples 0 --at range=0,1``"
-    shown = "; ".join(f"{RANGES[range_]} at {', '.join(names)}" for range_, names in chosen.items())
+    def command(config, bench, corner):
+        return f"``signoff sim {config} {bench} --corner {corner} --samples 0 --at range=0,1``"
+
+    def corner_with(words, range_):
+        return next(corner for corner, text in chosen[range_].items() if words in text)
+
+    extremes = ", ".join(f"{corner_with('lowest', range_)} and {corner_with('highest', range_)} in {name}"
+                            for range_, name in RANGES.items())
     swept = " and ".join(f"{noise[range_][0][0, 0]:g} to {noise[range_][0][-1, 0]:.0f} Hz in {name}"
                          for range_, name in RANGES.items())
     return "\n".join([
@@ -224,24 +230,23 @@ def captions(date, chosen, corner_list, window, noise):
         ".. figure:: gain.png",
         "   :alt: closed-loop gain against frequency in both ranges",
         "",
-        f"   Closed-loop gain against frequency, from the ``ac`` bench of {channel} on {date}, run at "
-        f"{', '.join(corner_list)} on the channel with its core extracted. Shown: {shown}, that is tt and "
-        "the corners of the lowest and the highest f_H.",
+        f"   Closed-loop gain against frequency on the channel with its core extracted, from "
+        f"{command(CHANNEL, 'ac', 'CORNER')} on {date}, run once for each of {', '.join(corner_list)}. "
+        f"Besides tt, each panel shows the corners of the lowest and the highest f_H: {extremes}.",
         "",
         ".. figure:: noise.png",
         "   :alt: input-referred noise density at tt in both ranges",
         "",
-        f"   Input-referred noise density at tt, from the ``noise`` bench of {channel} on {date}, on the "
-        f"channel with its core extracted, swept from {swept}. The legend gives the noise integrated over "
-        "that sweep. The electrode resistors are noiseless in this bench.",
+        f"   Input-referred noise density at tt on the channel with its core extracted, from "
+        f"{command(CHANNEL, 'noise', TYPICAL)} on {date}, swept from {swept}. The legend gives the noise "
+        "integrated over that sweep. The electrode resistors are noiseless in this bench.",
         "",
         ".. figure:: settling.png",
         "   :alt: OTAO less VREF after the VDD ramp and after the RANGE step at tt",
         "",
-        f"   OTAO less VREF after the 1 ms VDD ramp and after RANGE flips at 20 s, from ``signoff sim "
-        f"{POWERUP} powerup --corner tt --samples 0 --at range=0,1`` on {date}, on the channel with its "
-        f"core extracted. The first {window:g} s after each event is shown, and the grey band is the "
-        "bench's 1 mV settling tolerance.",
+        f"   OTAO less VREF after the 1 ms VDD ramp and after RANGE flips at 20 s, on the channel with its "
+        f"core extracted, from {command(POWERUP, 'powerup', TYPICAL)} on {date}. The first {window:g} s "
+        "after each event is shown, and the grey band is the bench's 1 mV settling tolerance.",
         "",
     ])
 
