@@ -63,7 +63,6 @@ signoff: netlist layout
 
 # the table from the runs that make signoff left, the plots from runs of their own
 datasheet: netlist layout $(VENV)/bin/pytest
-	@$(VENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
 	@status=0; \
 	$(VENV)/bin/python scripts/datasheet_table.py || status=1; \
 	$(VENV)/bin/python scripts/datasheet_plots.py || status=1; \
