@@ -35,7 +35,9 @@ if v(range) > v(vdd) / 2
 else
   let low = 0.5
   let high = 150
-  noise v(out) vsig dec 20 0.5 150 1
+  * the sweep ends on its last grid point below the stop: 21 points a decade end it
+  * at 149.7 Hz, where 20 would end it at 141 Hz
+  noise v(out) vsig dec 21 0.5 150 1
 end
 setplot noise2
 set filetype=ascii

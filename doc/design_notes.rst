@@ -1123,3 +1123,14 @@ rules it counts the facing edges closer than each rule over its parallel run.
 On the drawn core (``signoff sim signoff/exg_core.toml kit_rules``,
 2026-12-25): 16.2 um to the farthest tie, no NMOS off ground among 86, and
 no space under any wide-line rule.
+
+Noise band
+----------
+
+ngspice ends a logarithmic noise sweep on its last grid point below the stop
+frequency and adds no point at the stop. With 20 points a decade from 0.5 Hz
+the ECG sweep ended at 141 Hz, so vn_uvrms left out 141 to 150 Hz. The ECG
+sweep now takes 21 points a decade and ends at 149.7 Hz; the EMG sweep, 20
+points a decade from 10 Hz, ends at 1995 Hz. At tt in ECG the figure rose
+from 71.6 to 72.8 uVrms on the extracted core
+(``signoff sim signoff/exg_channel.toml noise --corner tt``, 2026-12-25).
