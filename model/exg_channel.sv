@@ -1,0 +1,372 @@
+`timescale 1ns / 1ps
+
+module exg_channel #(
+  // provisional defaults until the parameter script's tt figures replace them:
+  // GM_* from core_gm (signoff run signoff/exg_core.toml, extracted core) and
+  // IDD_* from the power row (signoff run signoff/exg_channel.toml, extracted,
+  // 51.8 and 343.8 nW at 0.6 V), both 2026-12-25; CIN, CF and CL as drawn
+  // (100, 2 and 16 units of 200 fF); CP not measured yet; R_ISO from the rppd's
+  // 76 squares at the kit's 260 ohm; the rest from signoff sim --corner tt
+  // --samples 0 on 2026-12-25 on the schematic blocks: G_P from pseudo_res
+  // (156.8 Tohm), G_J from ota_dc (well_g_ps, ECG), TAU_S from servo_block
+  // (rc_s), K_S from servo_range (k_mean, ECG), GM_BUF_* from loop_buffer
+  // (tau_buf_us 247.6 and 5.47 into C_BUF), and the noise densities from the
+  // noise bench's split on the extracted core (thermal and servo as white,
+  // flicker as 1/f, junction as 1/f^2 over each range's band)
+  parameter real GM_ECG = 542e-9,
+  parameter real GM_EMG = 5524e-9,
+  parameter real CIN = 20e-12,
+  parameter real CF = 0.4e-12,
+  parameter real CL = 3.2e-12,
+  parameter real CP = 0.0,
+  parameter real R_EL = 1e6,
+  parameter real G_P = 6.378e-15,
+  parameter real G_J = 18.5e-12,
+  parameter real TAU_S = 1.387,
+  parameter real K_S = 0.113,
+  parameter real GM_BUF_ECG = 8.08e-9,
+  parameter real GM_BUF_EMG = 368.3e-9,
+  parameter real C_BUF = 2.0e-12,
+  parameter real R_ISO = 19.7e3,
+  parameter real EN_WHITE_ECG = 3.79e-6,
+  parameter real EN_WHITE_EMG = 2.64e-6,
+  parameter real EN_FLICKER_ECG = 22.6e-6,
+  parameter real EN_FLICKER_EMG = 44.7e-6,
+  parameter real EN_JUNCTION_ECG = 5.4e-6,
+  parameter real EN_JUNCTION_EMG = 9.1e-6,
+  parameter real IDD_ECG = 86.3e-9,
+  parameter real IDD_EMG = 573.0e-9,
+  parameter real VDD_MIN = 0.5,
+  parameter real DT = 1e-6,
+  parameter integer SEED = 1,
+  parameter integer NOISE = 1
+) (
+  input  real  INP,
+  input  real  INN,
+  output real  OUT,
+  output real  VREF,
+  input  logic RANGE,
+  input  real  VDD,
+  input  real  IBIAS
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real IBIAS_NOMINAL = 5e-9;
+  localparam real RAIL_MARGIN = 0.05;
+
+  // flicker as two first-order sections per decade, corners from 10^-2.5 to
+  // 10^4.5 Hz, which holds 1/f within 0.5 dB from 0.01 Hz to 10 kHz; the 1/f^2
+  // part is one leaky integrator with its corner at 0.01 Hz
+  localparam integer FLICKER_SECTIONS = 15;
+  localparam real FLICKER_LOWEST_HZ = 3.16227766e-3;
+  localparam real FLICKER_RATIO = 3.16227766;
+  localparam real JUNCTION_CORNER_HZ = 0.01;
+
+  // time constants and gains
+  localparam real A0 = CIN / CF;
+  localparam real C_TOTAL = CIN + CF + CP;
+  localparam real G_TOTAL = G_P + G_J;
+  localparam real TAU_IN = R_EL * CIN;
+  localparam real TAU_C_ECG = CL * C_TOTAL / (GM_ECG * CF);
+  localparam real TAU_C_EMG = CL * C_TOTAL / (GM_EMG * CF);
+  localparam real TAU_BUF_ECG = C_BUF / GM_BUF_ECG + R_ISO * C_BUF;
+  localparam real TAU_BUF_EMG = C_BUF / GM_BUF_EMG + R_ISO * C_BUF;
+
+  real idd;
+
+  // coefficients
+  real in_decay, c_decay[0:1], buf_decay[0:1];
+  real node_decay, node_gain;
+  real feedback_pole, feedback_decay, feedback_gain;
+  real white_sigma[0:1], flicker_scale[0:1], junction_scale[0:1];
+  real flicker_decay[0:FLICKER_SECTIONS-1], flicker_kick[0:FLICKER_SECTIONS-1];
+  integer flicker_hold[0:FLICKER_SECTIONS-1], noise_count;
+  real junction_decay, junction_kick;
+  integer seed;
+
+  // state: electrodes as driven, AP and AN as charges, the rest about VREF
+  real electrode_p, electrode_n;
+  real charge_p, charge_n;
+  real otao_ideal, otao, out_buffer;
+  real servo;
+  real flicker[0:FLICKER_SECTIONS-1];
+  real flicker_total, junction;
+
+  real ap, an, offset, candidate, headroom, vin_noise, relative_out, fresh;
+  logic emg_range, powered, noted;
+  integer k;
+
+  function automatic real tau_c(input logic emg);
+    tau_c = emg ? TAU_C_EMG : TAU_C_ECG;
+  endfunction
+
+  function automatic real tau_buf(input logic emg);
+    tau_buf = emg ? TAU_BUF_EMG : TAU_BUF_ECG;
+  endfunction
+
+  // upper edge estimate of the plan, and the cascade's own -3 dB frequency
+  function automatic real fh_sum_hz(input logic emg);
+    fh_sum_hz = 1.0 / (2.0 * PI * (TAU_IN + tau_c(emg) + tau_buf(emg)));
+  endfunction
+
+  function automatic real cascade_gain(input real f, input logic emg);
+    real w;
+    w = 2.0 * PI * f;
+    cascade_gain = 1.0 / $sqrt((1.0 + (w * TAU_IN) ** 2) * (1.0 + (w * tau_c(emg)) ** 2)
+                               * (1.0 + (w * tau_buf(emg)) ** 2));
+  endfunction
+
+  function automatic real fh_hz(input logic emg);
+    real low, high, middle;
+    integer i;
+    low = 0.1 * fh_sum_hz(emg);
+    high = 10.0 * fh_sum_hz(emg);
+    for (i = 0; i < 100; i = i + 1) begin
+      middle = $sqrt(low * high);
+      if (cascade_gain(middle, emg) > 1.0 / $sqrt(2.0))
+        low = middle;
+      else
+        high = middle;
+    end
+    fh_hz = $sqrt(low * high);
+  endfunction
+
+  // servo loop: K_S NG(s) / (s TAU_S), NG(s) = (G_P + G_J + s C_TOTAL) / (G_P + s CF)
+  function automatic real servo_loop_gain(input real f);
+    real w;
+    w = 2.0 * PI * f;
+    servo_loop_gain = K_S / (w * TAU_S)
+                      * $sqrt((G_TOTAL ** 2 + (w * C_TOTAL) ** 2) / (G_P ** 2 + (w * CF) ** 2));
+  endfunction
+
+  function automatic real servo_unity_hz();
+    real low, high, middle;
+    integer i;
+    low = 1e-9;
+    high = 1e6;
+    for (i = 0; i < 200; i = i + 1) begin
+      middle = $sqrt(low * high);
+      if (servo_loop_gain(middle) > 1.0)
+        low = middle;
+      else
+        high = middle;
+    end
+    servo_unity_hz = $sqrt(low * high);
+  endfunction
+
+  function automatic real fl_estimate_hz();
+    fl_estimate_hz = K_S * C_TOTAL / (2.0 * PI * CF * TAU_S);
+  endfunction
+
+  function automatic real input_corner_hz();
+    input_corner_hz = G_TOTAL / (2.0 * PI * C_TOTAL);
+  endfunction
+
+  // whole response against A0: s CF / (G_P + s CF) on the signal, the servo
+  // loop closed around it and the upper poles D(s), which gives
+  // s^2 CF TAU_S / ((G_P + s CF) s TAU_S D(s) + K_S (G_TOTAL + s C_TOTAL))
+  function automatic real relative_gain(input real f, input logic emg);
+    real w, a, b, c, d_re, d_im, p_re, p_im, den_re, den_im;
+    w = 2.0 * PI * f;
+    a = w * TAU_IN;
+    b = w * tau_c(emg);
+    c = w * tau_buf(emg);
+    d_re = 1.0 - (a * b + b * c + c * a);
+    d_im = a + b + c - a * b * c;
+    p_re = -w * w * CF * TAU_S;
+    p_im = w * G_P * TAU_S;
+    den_re = p_re * d_re - p_im * d_im + K_S * G_TOTAL;
+    den_im = p_re * d_im + p_im * d_re + K_S * w * C_TOTAL;
+    relative_gain = w * w * CF * TAU_S / $sqrt(den_re ** 2 + den_im ** 2);
+  endfunction
+
+  // first rise through -3 dB on a 20-per-decade scan, then bisection
+  function automatic real fl_hz(input logic emg);
+    real low, high, middle;
+    integer i, j;
+    fl_hz = -1.0;
+    low = 1e-6;
+    for (i = 0; i < 200 && fl_hz < 0.0; i = i + 1) begin
+      high = low * 10.0 ** 0.05;
+      if (relative_gain(high, emg) >= 1.0 / $sqrt(2.0)) begin
+        for (j = 0; j < 60; j = j + 1) begin
+          middle = $sqrt(low * high);
+          if (relative_gain(middle, emg) >= 1.0 / $sqrt(2.0))
+            high = middle;
+          else
+            low = middle;
+        end
+        fl_hz = $sqrt(low * high);
+      end
+      else
+        low = high;
+    end
+  endfunction
+
+  // matched exponential of a first-order section over one step
+  function automatic real decay(input real tau, input real step);
+    decay = (tau > 0.0) ? $exp(-step / tau) : 0.0;
+  endfunction
+
+  // step response of dx/dt = -pole x + u after one step, u held
+  function automatic real hold_gain(input real pole, input real step);
+    if (pole * step < 1e-9)
+      hold_gain = step;
+    else
+      hold_gain = (1.0 - $exp(-pole * step)) / pole;
+  endfunction
+
+  function real clip(input real value, input real limit);
+    clip = (value > limit) ? limit : ((value < -limit) ? -limit : value);
+  endfunction
+
+  function real gauss();
+    gauss = $dist_normal(seed, 0, 1000000) * 1e-6;
+  endfunction
+
+  task automatic rest();
+    electrode_p = INP;
+    electrode_n = INN;
+    charge_p = -CIN * INP;
+    charge_n = -CIN * INN;
+    otao_ideal = 0.0;
+    otao = 0.0;
+    out_buffer = 0.0;
+    servo = 0.0;
+  endtask
+
+  initial begin
+    if (!(CIN > 0.0 && CF > 0.0 && CL > 0.0 && CP >= 0.0 && GM_ECG > 0.0 && GM_EMG > 0.0
+          && GM_BUF_ECG > 0.0 && GM_BUF_EMG > 0.0 && C_BUF > 0.0 && R_ISO >= 0.0 && R_EL >= 0.0
+          && G_P > 0.0 && G_J >= 0.0 && TAU_S > 0.0 && K_S > 0.0 && DT > 0.0))
+      $fatal(1, "%m: a capacitance, conductance, gain or time parameter is not positive");
+    $display("%m: A0 %.2f (%.2f dB), f_H %.1f Hz ECG and %.1f Hz EMG (sum estimate %.1f and %.1f Hz), f_L %.3f Hz (servo unity %.3f Hz, estimate %.3f Hz, input corner %.3f Hz)",
+             A0, 20.0 * $log10(A0), fh_hz(1'b0), fh_hz(1'b1), fh_sum_hz(1'b0), fh_sum_hz(1'b1),
+             fl_hz(1'b0), servo_unity_hz(), fl_estimate_hz(), input_corner_hz());
+
+    in_decay = decay(TAU_IN, DT);
+    c_decay[0] = decay(TAU_C_ECG, DT);
+    c_decay[1] = decay(TAU_C_EMG, DT);
+    buf_decay[0] = decay(TAU_BUF_ECG, DT);
+    buf_decay[1] = decay(TAU_BUF_EMG, DT);
+
+    // AP floating on G_TOTAL and C_TOTAL, and AN while OTAO is at a rail
+    node_decay = $exp(-G_TOTAL * DT / C_TOTAL);
+    node_gain = hold_gain(G_TOTAL / C_TOTAL, DT);
+
+    // AN held by the OTA: the pseudo-resistor drains Cf's charge, pole G_P / CF
+    feedback_pole = G_P / CF;
+    feedback_decay = $exp(-feedback_pole * DT);
+    feedback_gain = hold_gain(feedback_pole, DT);
+
+    // noise: one-sided densities, white at the step's own bandwidth
+    white_sigma[0] = EN_WHITE_ECG / $sqrt(2.0 * DT);
+    white_sigma[1] = EN_WHITE_EMG / $sqrt(2.0 * DT);
+    flicker_scale[0] = EN_FLICKER_ECG * $sqrt($ln(FLICKER_RATIO));
+    flicker_scale[1] = EN_FLICKER_EMG * $sqrt($ln(FLICKER_RATIO));
+    junction_scale[0] = EN_JUNCTION_ECG * $sqrt(PI / (2.0 * JUNCTION_CORNER_HZ));
+    junction_scale[1] = EN_JUNCTION_EMG * $sqrt(PI / (2.0 * JUNCTION_CORNER_HZ));
+
+    // a slow section is drawn every 2^m steps, at 50 times its corner or
+    // faster, and held in between, to save random draws
+    for (k = 0; k < FLICKER_SECTIONS; k = k + 1) begin
+      flicker_hold[k] = 1;
+      while (flicker_hold[k] < 1 << 30
+             && 2.0 * flicker_hold[k] * DT * 50.0 * FLICKER_LOWEST_HZ * FLICKER_RATIO ** k <= 1.0)
+        flicker_hold[k] = 2 * flicker_hold[k];
+      flicker_decay[k] = $exp(-2.0 * PI * FLICKER_LOWEST_HZ * FLICKER_RATIO ** k * DT * flicker_hold[k]);
+      flicker_kick[k] = $sqrt(1.0 - flicker_decay[k] ** 2);
+    end
+    noise_count = 0;
+    junction_decay = $exp(-2.0 * PI * JUNCTION_CORNER_HZ * DT);
+    junction_kick = $sqrt(1.0 - junction_decay ** 2);
+
+    // noise sections start from their stationary spread
+    seed = SEED;
+    flicker_total = 0.0;
+    for (k = 0; k < FLICKER_SECTIONS; k = k + 1) begin
+      flicker[k] = (NOISE != 0) ? gauss() : 0.0;
+      flicker_total = flicker_total + flicker[k];
+    end
+    junction = (NOISE != 0) ? gauss() : 0.0;
+    noted = 1'b0;
+
+    // the channel sleeps while it is off, until the supply, bias or range moves
+    forever begin
+      powered = (VDD >= VDD_MIN) && (IBIAS >= 0.1 * IBIAS_NOMINAL);
+      emg_range = (RANGE === 1'b1);
+      idd = (VDD >= VDD_MIN) ? (emg_range ? IDD_EMG : IDD_ECG) * IBIAS / IBIAS_NOMINAL : 0.0;
+
+      if (!powered) begin
+        rest();
+        OUT = 0.0;
+        VREF = 0.0;
+        @(VDD or IBIAS or RANGE);
+      end
+      else begin
+        if (!noted && (DT > 0.25 * TAU_IN || DT > 0.25 * tau_c(emg_range) || DT > 0.25 * tau_buf(emg_range)))
+          $display("%m: note: DT = %g s is above a quarter of the fastest time constant, so the upper edges move by more than 0.3%%",
+                   DT);
+        noted = 1'b1;
+        VREF = VDD / 2.0;
+        headroom = VDD / 2.0 - RAIL_MARGIN;
+
+        // input-referred noise; the holds are powers of two that grow towards
+        // the slow sections, so the first section not due ends the draws
+        vin_noise = 0.0;
+        if (NOISE != 0) begin
+          noise_count = noise_count + 1;
+          for (k = FLICKER_SECTIONS - 1; k >= 0 && (noise_count & (flicker_hold[k] - 1)) == 0; k = k - 1) begin
+            fresh = flicker_decay[k] * flicker[k] + flicker_kick[k] * gauss();
+            flicker_total = flicker_total + fresh - flicker[k];
+            flicker[k] = fresh;
+          end
+          if (noise_count >= flicker_hold[0]) begin
+            noise_count = 0;
+            flicker_total = 0.0;
+            for (k = 0; k < FLICKER_SECTIONS; k = k + 1)
+              flicker_total = flicker_total + flicker[k];
+          end
+          junction = junction_decay * junction + junction_kick * gauss();
+          vin_noise = flicker_scale[emg_range] * flicker_total + junction_scale[emg_range] * junction
+                      + white_sigma[emg_range] * gauss();
+        end
+
+        relative_out = clip(out_buffer, headroom);
+        OUT = VREF + relative_out;
+
+        // offset that the servo puts at the OTA input; its full
+        // differential swing is VDD/2, as servo_range drives it
+        offset = -K_S * servo;
+        servo = clip(servo + DT / TAU_S * relative_out, VDD / 2.0);
+
+        // AP and AN; charge = C_TOTAL v - CIN electrode, less CF otao on AN
+        ap = (charge_p + CIN * electrode_p) / C_TOTAL;
+        an = ap + offset;
+        candidate = (C_TOTAL * an - CIN * electrode_n - charge_n) / CF;
+        if (candidate > headroom || candidate < -headroom) begin
+          // OTAO at a rail: AN floats and relaxes like AP
+          otao_ideal = clip(candidate, headroom);
+          an = (charge_n + CIN * electrode_n + CF * otao_ideal) / C_TOTAL;
+          charge_n = node_decay * charge_n
+                     + node_gain * (G_P * otao_ideal - G_TOTAL / C_TOTAL * (CIN * electrode_n + CF * otao_ideal));
+        end
+        else begin
+          otao_ideal = candidate;
+          charge_n = feedback_decay * charge_n
+                     + feedback_gain * ((feedback_pole * C_TOTAL - G_TOTAL) * an - feedback_pole * CIN * electrode_n);
+        end
+        charge_p = node_decay * charge_p - node_gain * G_TOTAL / C_TOTAL * CIN * electrode_p;
+
+        // upper poles
+        out_buffer = buf_decay[emg_range] * out_buffer + (1.0 - buf_decay[emg_range]) * otao;
+        otao = c_decay[emg_range] * otao + (1.0 - c_decay[emg_range]) * otao_ideal;
+        electrode_p = in_decay * electrode_p + (1.0 - in_decay) * (INP + vin_noise);
+        electrode_n = in_decay * electrode_n + (1.0 - in_decay) * INN;
+
+        #(DT * 1e9);
+      end
+    end
+  end
+
+endmodule
