@@ -13,7 +13,7 @@ CROSSINGS := sim/crossings.toml
 BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
 CORNERS ?=
 
-.PHONY: all netlist layout generated test tran signoff powerup crossings clean
+.PHONY: all netlist layout generated test tran signoff powerup crossings model-test clean
 
 all: netlist layout
 
@@ -78,6 +78,17 @@ crossings: netlist layout
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
 	  tee -a build/crossings/summary.txt < build/crossings/$$bench.txt; \
 	done; exit $$status
+
+# the real-number model and its testbench; vvp exits non-zero on $fatal, and
+# a FAIL line fails the target as well
+MODEL := model/exg_channel.sv
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_exg_channel.vvp $(MODEL) model/tb_exg_channel.sv
+	@status=0; vvp -n build/model/tb_exg_channel.vvp > build/model/tb_exg_channel.log 2>&1 || status=1; \
+	cat build/model/tb_exg_channel.log; \
+	! grep -q FAIL build/model/tb_exg_channel.log || status=1; exit $$status
 
 clean:
 	rm -rf build
