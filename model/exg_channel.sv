@@ -92,7 +92,7 @@ module exg_channel #(
   real flicker[0:FLICKER_SECTIONS-1];
   real flicker_total, junction;
 
-  real ap, an, offset, candidate, headroom, vin_noise, relative_out, fresh;
+  real ap, an, offset, candidate, headroom, vin_noise, relative_out, fresh, fastest;
   logic emg_range, powered, noted;
   integer k;
 
@@ -304,10 +304,15 @@ module exg_channel #(
         @(VDD or IBIAS or RANGE);
       end
       else begin
-        if (!noted && (DT > 0.25 * TAU_IN || DT > 0.25 * tau_c(emg_range) || DT > 0.25 * tau_buf(emg_range)))
-          $display("%m: note: DT = %g s is above a quarter of the fastest time constant, so the upper edges move by more than 0.3%%",
-                   DT);
-        noted = 1'b1;
+        if (!noted) begin
+          fastest = (tau_c(emg_range) < tau_buf(emg_range)) ? tau_c(emg_range) : tau_buf(emg_range);
+          if (TAU_IN > 0.0 && TAU_IN < fastest)
+            fastest = TAU_IN;
+          if (DT > 0.25 * fastest)
+            $display("%m: note: DT = %g s is above a quarter of the fastest time constant, %g s, whose pole moves by more than 0.3%%",
+                     DT, fastest);
+          noted = 1'b1;
+        end
         VREF = VDD / 2.0;
         headroom = VDD / 2.0 - RAIL_MARGIN;
 
