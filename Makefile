@@ -13,7 +13,7 @@ CROSSINGS := sim/crossings.toml
 BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
 CORNERS ?=
 
-.PHONY: all netlist layout generated test tran signoff powerup crossings model-test clean
+.PHONY: all netlist layout generated test tran signoff powerup crossings model-test record clean
 
 all: netlist layout
 
@@ -89,6 +89,13 @@ model-test:
 	@status=0; vvp -n build/model/tb_exg_channel.vvp > build/model/tb_exg_channel.log 2>&1 || status=1; \
 	cat build/model/tb_exg_channel.log; \
 	! grep -q FAIL build/model/tb_exg_channel.log || status=1; exit $$status
+
+# a 60 s ECG record with noise, a 1 Hz sine and a 300 mV electrode step
+record: $(VENV)/bin/pytest
+	@mkdir -p build/record
+	iverilog -g2012 -o build/record/tb_record.vvp $(MODEL) model/tb_record.sv
+	vvp -n build/record/tb_record.vvp +record=build/record/record.txt
+	$(VENV)/bin/python scripts/record_noise.py build/record/record.txt
 
 clean:
 	rm -rf build
