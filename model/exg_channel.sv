@@ -104,7 +104,8 @@ module exg_channel #(
     tau_buf = emg ? TAU_BUF_EMG : TAU_BUF_ECG;
   endfunction
 
-  // upper edge estimate of the plan, and the cascade's own -3 dB frequency
+  // upper edge from the sum of the time constants, and the cascade's own
+  // -3 dB frequency
   function automatic real fh_sum_hz(input logic emg);
     fh_sum_hz = 1.0 / (2.0 * PI * (TAU_IN + tau_c(emg) + tau_buf(emg)));
   endfunction
