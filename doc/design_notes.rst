@@ -1134,3 +1134,110 @@ sweep now takes 21 points a decade and ends at 149.7 Hz; the EMG sweep, 20
 points a decade from 10 Hz, ends at 1995 Hz. At tt in ECG the figure rose
 from 71.6 to 72.8 uVrms on the extracted core
 (``signoff sim signoff/exg_channel.toml noise --corner tt``, 2026-12-25).
+
+Real-number model
+-----------------
+
+``model/exg_channel.sv`` is the channel as a real-number SystemVerilog model,
+and ``scripts/model_params.py`` measures its parameters from block benches at
+the corner. The ``model`` bench (``scripts/model_fh.py``) runs both at each
+corner, measures the model's upper edge from sine amplitudes in Icarus, runs
+the ``ac`` deck on the extracted channel at the same corner and prints the
+error. The locked row asks for 15% or less in both ranges. The figures below
+come from ``signoff sim signoff/exg_channel.toml model --corner C --samples 0
+--at range=0,1`` on 2026-12-25, the model against the extracted core.
+
+First cut, as the plan has it: Gm of the core alone with its bias lines fed
+1 nA units and its inputs 5 mV above VREF, CL read at 100 Hz in ECG, and the
+three upper time constants R_EL CIN, tau_c = CL (CIN + CF + CP) / (GM CF) and
+tau_buf as a cascade. Errors: tt 8.8% ECG and 2.4% EMG, slow_cold 21.0% and
+38.1%, fast_hot 23.7% and 23.8%, fast_hot_low 22.0% and 27.4%. The plan's
+single pole at the sum of the time constants is worse still: 275 Hz ECG and
+2830 Hz EMG at tt, against 335 and 4041 Hz on the extracted channel.
+
+Attempt 1, the core at the channel's own operating point. At slow_cold the
+input wells' leakage lifts AP and AN 22 mV (ECG) and 87 mV (EMG) above VREF,
+and Gm of the bulk-driven inputs follows their level. The core's Gm is now
+measured with every port of the core held at its level in the channel's own
+operating point (bias lines, inputs, OTAO, servo drive), read from the ``ac``
+deck's op, and the Newton start is the channel's own solution. slow_cold
+went to 11.7% ECG and 20.9% EMG.
+
+Attempt 2, CF's own load on OTAO. The plan's tau_c leaves out CF, which
+loads OTAO in series with CIN + CP. With it, tau_c = (CL C_T + CF (CIN + CP))
+/ (GM CF), where C_T = CIN + CF + CP: tt 2.5% and 9.8%, slow_cold 4.1% and
+11.1%.
+
+Attempt 3, the core's own poles and CL near each edge. Written out, the
+core's nodal equations with R_EL on each input give the denominator
+1 + s (tau_in + tau_c) + s^2 tau_in tau_x, with tau_x = (CL (CF + CP) + CF CP)
+/ (GM CF), for either input. Its first coefficient is the plan's sum, but its
+two poles lie far apart (near 330 Hz and 100 kHz in ECG), so the sum is not
+the edge. The model now realises those two poles and the buffer's. CL is read
+at 300 Hz in ECG and 3 kHz in EMG, because the OTA's own output admittance
+takes about 1.1 pF off OTAO in EMG (2.21 pF against 3.36 pF at tt). Errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ECG model
+     - ECG transistors
+     - ECG error
+     - EMG model
+     - EMG transistors
+     - EMG error
+   * - tt
+     - 333 Hz
+     - 335 Hz
+     - 0.7%
+     - 3595 Hz
+     - 4041 Hz
+     - 11.1%
+   * - slow_cold
+     - 308 Hz
+     - 304 Hz
+     - 1.3%
+     - 2883 Hz
+     - 2993 Hz
+     - 3.7%
+   * - fast_hot
+     - 342 Hz
+     - 379 Hz
+     - 9.8%
+     - 3373 Hz
+     - 2574 Hz
+     - 31.0%
+   * - fast_hot_low
+     - 326 Hz
+     - 366 Hz
+     - 11.1%
+     - 3179 Hz
+     - 2434 Hz
+     - 30.6%
+
+The row stays open in EMG at 70 C. There the extracted channel's response
+rises to 34.17 dB at 316 Hz, 0.6 dB above CIN/CF, and falls by 1.6 dB by
+1 kHz with little phase, so its edge, taken 3 dB below that peak, falls at
+2434 Hz at fast_hot_low. Runs of the ``ac`` deck on that corner, each
+changed in one place: with 1 uF from VREF to ground the edge stays at
+2453 Hz, so VREF's own impedance is not the cause. With 1 uF from SERVOP and
+SERVON to ground, which holds the servo's drive at AC, the band is flat at
+32.88 dB and the edge is 3574 Hz, 11% above the model's 3179 Hz. The peak is
+therefore the servo loop's. On the core at the channel's levels, Gm and the
+capacitance at OTAO are flat to 4 kHz, and the servo drive's gain to the
+input is 0.133 and flat to 1 kHz (``servo_range`` gives 0.096 as its mean
+over the full swing). The model's servo is an ideal integrator through the
+noise gain, which does not peak there. Next, the servo's own transfer from
+OTAO to its drive is to be measured to 1 kHz at 70 C and given to the model.
+
+Under the planted four-unit EMG step the model's EMG edge moves with the
+transistors' (``signoff sim`` in a patched copy): tt 1999 Hz, slow_cold
+1682 Hz, fast_hot 1949 Hz and fast_hot_low 1822 Hz, against 2143, 1690, 1496
+and 1394 Hz on the extracted channel. The row model_edge_emg (the model's
+EMG edge at 2000 Hz or more) catches it.
+
+The parameter script's fixture for the core did not find an operating point
+at slow_cold in EMG in the patched copy, even from the channel's own solution,
+until Newton was given 5,000 iterations. A "singular matrix" warning that
+gmin stepping gets past no longer fails a run there.

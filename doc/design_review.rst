@@ -140,6 +140,23 @@ Changes from the reviewed plan
      - Supply power in EMG (design notes, supply power, attempt 3). Vsd(M1)
        rises by about 1.4 UT in EMG.
      - rows vsd_m1 and tail_headroom; ``noise`` followers' share
+   * - The model's upper edge from the two poles of the core's nodal
+       equations, with R_EL on each input, and the buffer's pole, instead of
+       one pole at 1/(2 pi (R Cin + tau_c + tau_buf)) with
+       tau_c = CL (Cin + Cf + Cp) / (Gm Cf)
+     - The plan's tau_c leaves out Cf's own load on OTAO, and the sum of the
+       time constants is only the first coefficient of the core's
+       denominator, whose two poles lie far apart. At tt the sum gives 261 Hz
+       in ECG and 3204 Hz in EMG, the poles 334 and 3596 Hz, against 335 and
+       4041 Hz on the extracted channel (design notes, real-number model).
+     - ``model`` bench fh_sum_hz, fh_cascade_hz; row model_fh
+   * - The crossed aux outputs are caught by fh_ecg at 70 C only
+     - The plan expected Gm to fall to about n/(n-1) gmb and fh_ecg to fail
+       at every corner. Measured, Gm falls to 248 nS from 542 nS at tt and
+       the ECG edge to 205 Hz, inside its row. At 70 C the gain collapses to
+       27.5 dB and the edge taken 3 dB below it passes 400 Hz (design notes,
+       planted circuit faults).
+     - fault aux_outputs_crossed
    * - ``out_buf`` input devices with the gate tied to their own well
      - Keeps the source-to-well junction forward-biased by no more than the
        tail's 6 UT at 70 C

@@ -1,41 +1,33 @@
 `timescale 1ns / 1ps
 
 module exg_channel #(
-  // provisional defaults until the parameter script's tt figures replace them:
-  // GM_* from core_gm (signoff run signoff/exg_core.toml, extracted core) and
-  // IDD_* from the power row (signoff run signoff/exg_channel.toml, extracted,
-  // 51.8 and 343.8 nW at 0.6 V), both 2026-12-25; CIN, CF and CL as drawn
-  // (100, 2 and 16 units of 200 fF); CP not measured yet; R_ISO from the rppd's
-  // 76 squares at the kit's 260 ohm; the rest from signoff sim --corner tt
-  // --samples 0 on 2026-12-25 on the schematic blocks: G_P from pseudo_res
-  // (156.8 Tohm), G_J from ota_dc (well_g_ps, ECG), TAU_S from servo_block
-  // (rc_s), K_S from servo_range (k_mean, ECG), GM_BUF_* from loop_buffer
-  // (tau_buf_us 247.6 and 5.47 into C_BUF), and the noise densities from the
-  // noise bench's split on the extracted core (thermal and servo as white,
-  // flicker as 1/f, junction as 1/f^2 over each range's band)
-  parameter real GM_ECG = 542e-9,
-  parameter real GM_EMG = 5524e-9,
-  parameter real CIN = 20e-12,
-  parameter real CF = 0.4e-12,
-  parameter real CL = 3.2e-12,
-  parameter real CP = 0.0,
-  parameter real R_EL = 1e6,
+  // defaults: the tt figures of scripts/model_params.py in the model bench,
+  // signoff sim signoff/exg_channel.toml model --corner tt, 2026-12-25,
+  // block benches on the extracted core and the schematic blocks
+  parameter real GM_ECG = 5.515e-07,
+  parameter real GM_EMG = 5.504e-06,
+  parameter real CIN = 2.019e-11,
+  parameter real CF = 4.262e-13,
+  parameter real CL_ECG = 3.358e-12,
+  parameter real CL_EMG = 2.214e-12,
+  parameter real CP = 7.197e-13,
+  parameter real R_EL = 1e+06,
   parameter real G_P = 6.378e-15,
-  parameter real G_J = 18.5e-12,
+  parameter real G_J = 1.851e-11,
   parameter real TAU_S = 1.387,
   parameter real K_S = 0.113,
-  parameter real GM_BUF_ECG = 8.08e-9,
-  parameter real GM_BUF_EMG = 368.3e-9,
-  parameter real C_BUF = 2.0e-12,
-  parameter real R_ISO = 19.7e3,
-  parameter real EN_WHITE_ECG = 3.79e-6,
-  parameter real EN_WHITE_EMG = 2.64e-6,
-  parameter real EN_FLICKER_ECG = 22.6e-6,
-  parameter real EN_FLICKER_EMG = 44.7e-6,
-  parameter real EN_JUNCTION_ECG = 5.4e-6,
-  parameter real EN_JUNCTION_EMG = 9.1e-6,
-  parameter real IDD_ECG = 86.3e-9,
-  parameter real IDD_EMG = 573.0e-9,
+  parameter real GM_BUF_ECG = 8.185e-09,
+  parameter real GM_BUF_EMG = 3.672e-07,
+  parameter real C_BUF = 2.025e-12,
+  parameter real R_ISO = 1.96e+04,
+  parameter real EN_WHITE_ECG = 2.501e-06,
+  parameter real EN_WHITE_EMG = 1.885e-06,
+  parameter real EN_FLICKER_ECG = 2.456e-05,
+  parameter real EN_FLICKER_EMG = 4.625e-05,
+  parameter real EN_JUNCTION_ECG = 1.374e-05,
+  parameter real EN_JUNCTION_EMG = 2.071e-05,
+  parameter real IDD_ECG = 8.633e-08,
+  parameter real IDD_EMG = 5.73e-07,
   parameter real VDD_MIN = 0.5,
   parameter real DT = 1e-6,
   parameter integer SEED = 1,
@@ -67,15 +59,29 @@ module exg_channel #(
   localparam real C_TOTAL = CIN + CF + CP;
   localparam real G_TOTAL = G_P + G_J;
   localparam real TAU_IN = R_EL * CIN;
-  localparam real TAU_C_ECG = CL * C_TOTAL / (GM_ECG * CF);
-  localparam real TAU_C_EMG = CL * C_TOTAL / (GM_EMG * CF);
+
+  // OTAO drives CL and, through CF, the inputs' own capacitance in series
+  localparam real TAU_C_ECG = (CL_ECG * C_TOTAL + CF * (CIN + CP)) / (GM_ECG * CF);
+  localparam real TAU_C_EMG = (CL_EMG * C_TOTAL + CF * (CIN + CP)) / (GM_EMG * CF);
+
+  // the core's nodal equations with R_EL on each input give
+  // 1 + s (TAU_IN + TAU_C) + s^2 TAU_IN TAU_X, whose two real poles are
+  // realised apart
+  localparam real TAU_X_ECG = (CL_ECG * (CF + CP) + CF * CP) / (GM_ECG * CF);
+  localparam real TAU_X_EMG = (CL_EMG * (CF + CP) + CF * CP) / (GM_EMG * CF);
+  localparam real ROOT_ECG = $sqrt((TAU_IN + TAU_C_ECG) ** 2 - 4.0 * TAU_IN * TAU_X_ECG);
+  localparam real ROOT_EMG = $sqrt((TAU_IN + TAU_C_EMG) ** 2 - 4.0 * TAU_IN * TAU_X_EMG);
+  localparam real TAU_SLOW_ECG = (TAU_IN + TAU_C_ECG + ROOT_ECG) / 2.0;
+  localparam real TAU_SLOW_EMG = (TAU_IN + TAU_C_EMG + ROOT_EMG) / 2.0;
+  localparam real TAU_FAST_ECG = (TAU_IN + TAU_C_ECG - ROOT_ECG) / 2.0;
+  localparam real TAU_FAST_EMG = (TAU_IN + TAU_C_EMG - ROOT_EMG) / 2.0;
   localparam real TAU_BUF_ECG = C_BUF / GM_BUF_ECG + R_ISO * C_BUF;
   localparam real TAU_BUF_EMG = C_BUF / GM_BUF_EMG + R_ISO * C_BUF;
 
   real idd;
 
   // coefficients
-  real in_decay, c_decay[0:1], buf_decay[0:1];
+  real in_decay[0:1], c_decay[0:1], buf_decay[0:1];
   real node_decay, node_gain;
   real feedback_pole, feedback_decay, feedback_gain;
   real white_sigma[0:1], flicker_scale[0:1], junction_scale[0:1];
@@ -100,6 +106,14 @@ module exg_channel #(
     tau_c = emg ? TAU_C_EMG : TAU_C_ECG;
   endfunction
 
+  function automatic real tau_slow(input logic emg);
+    tau_slow = emg ? TAU_SLOW_EMG : TAU_SLOW_ECG;
+  endfunction
+
+  function automatic real tau_fast(input logic emg);
+    tau_fast = emg ? TAU_FAST_EMG : TAU_FAST_ECG;
+  endfunction
+
   function automatic real tau_buf(input logic emg);
     tau_buf = emg ? TAU_BUF_EMG : TAU_BUF_ECG;
   endfunction
@@ -113,7 +127,7 @@ module exg_channel #(
   function automatic real cascade_gain(input real f, input logic emg);
     real w;
     w = 2.0 * PI * f;
-    cascade_gain = 1.0 / $sqrt((1.0 + (w * TAU_IN) ** 2) * (1.0 + (w * tau_c(emg)) ** 2)
+    cascade_gain = 1.0 / $sqrt((1.0 + (w * tau_fast(emg)) ** 2) * (1.0 + (w * tau_slow(emg)) ** 2)
                                * (1.0 + (w * tau_buf(emg)) ** 2));
   endfunction
 
@@ -169,8 +183,8 @@ module exg_channel #(
   function automatic real relative_gain(input real f, input logic emg);
     real w, a, b, c, d_re, d_im, p_re, p_im, den_re, den_im;
     w = 2.0 * PI * f;
-    a = w * TAU_IN;
-    b = w * tau_c(emg);
+    a = w * tau_fast(emg);
+    b = w * tau_slow(emg);
     c = w * tau_buf(emg);
     d_re = 1.0 - (a * b + b * c + c * a);
     d_im = a + b + c - a * b * c;
@@ -237,7 +251,7 @@ module exg_channel #(
   endtask
 
   initial begin
-    if (!(CIN > 0.0 && CF > 0.0 && CL > 0.0 && CP >= 0.0 && GM_ECG > 0.0 && GM_EMG > 0.0
+    if (!(CIN > 0.0 && CF > 0.0 && CL_ECG > 0.0 && CL_EMG > 0.0 && CP >= 0.0 && GM_ECG > 0.0 && GM_EMG > 0.0
           && GM_BUF_ECG > 0.0 && GM_BUF_EMG > 0.0 && C_BUF > 0.0 && R_ISO >= 0.0 && R_EL >= 0.0
           && G_P > 0.0 && G_J >= 0.0 && TAU_S > 0.0 && K_S > 0.0 && DT > 0.0))
       $fatal(1, "%m: a capacitance, conductance, gain or time parameter is not positive");
@@ -245,9 +259,10 @@ module exg_channel #(
              A0, 20.0 * $log10(A0), fh_hz(1'b0), fh_hz(1'b1), fh_sum_hz(1'b0), fh_sum_hz(1'b1),
              fl_hz(1'b0), servo_unity_hz(), fl_estimate_hz(), input_corner_hz());
 
-    in_decay = decay(TAU_IN, DT);
-    c_decay[0] = decay(TAU_C_ECG, DT);
-    c_decay[1] = decay(TAU_C_EMG, DT);
+    in_decay[0] = decay(TAU_FAST_ECG, DT);
+    in_decay[1] = decay(TAU_FAST_EMG, DT);
+    c_decay[0] = decay(TAU_SLOW_ECG, DT);
+    c_decay[1] = decay(TAU_SLOW_EMG, DT);
     buf_decay[0] = decay(TAU_BUF_ECG, DT);
     buf_decay[1] = decay(TAU_BUF_EMG, DT);
 
@@ -306,9 +321,8 @@ module exg_channel #(
       end
       else begin
         if (!noted) begin
-          fastest = (tau_c(emg_range) < tau_buf(emg_range)) ? tau_c(emg_range) : tau_buf(emg_range);
-          if (TAU_IN > 0.0 && TAU_IN < fastest)
-            fastest = TAU_IN;
+          // the core's fast pole lies far above the band and may be shorter than DT
+          fastest = (tau_slow(emg_range) < tau_buf(emg_range)) ? tau_slow(emg_range) : tau_buf(emg_range);
           if (DT > 0.25 * fastest)
             $display("%m: note: DT = %g s is above a quarter of the fastest time constant, %g s, whose pole moves by more than 0.3%%",
                      DT, fastest);
@@ -364,11 +378,11 @@ module exg_channel #(
         end
         charge_p = node_decay * charge_p - node_gain * G_TOTAL / C_TOTAL * CIN * electrode_p;
 
-        // upper poles
+        // upper poles: the core's fast pole on the inputs, its slow pole on OTAO
         out_buffer = buf_decay[emg_range] * out_buffer + (1.0 - buf_decay[emg_range]) * otao;
         otao = c_decay[emg_range] * otao + (1.0 - c_decay[emg_range]) * otao_ideal;
-        electrode_p = in_decay * electrode_p + (1.0 - in_decay) * (INP + vin_noise);
-        electrode_n = in_decay * electrode_n + (1.0 - in_decay) * INN;
+        electrode_p = in_decay[emg_range] * electrode_p + (1.0 - in_decay[emg_range]) * (INP + vin_noise);
+        electrode_n = in_decay[emg_range] * electrode_n + (1.0 - in_decay[emg_range]) * INN;
 
         #(DT * 1e9);
       end

@@ -8,9 +8,9 @@ module tb_exg_channel;
   localparam real SIGNAL = 1e-3;
   localparam real EDGE_DB = -3.0103;
 
-  // each range steps at a tenth of its fastest time constant (tau_in in ECG,
-  // the buffer's in EMG). The high-pass needs seconds of signal, so it runs
-  // at 20 us, which moves the upper poles only.
+  // each range steps at a tenth of its fastest time constant in the band,
+  // the core's slow pole or the buffer's. The high-pass needs seconds of
+  // signal, so it runs at 20 us, which moves the upper poles only.
   localparam real DT_ECG = 2e-6;
   localparam real DT_EMG = 0.5e-6;
   localparam real DT_SLOW = 20e-6;
@@ -143,9 +143,7 @@ module tb_exg_channel;
   // time step against the range's fastest time constant
   task automatic check_step(input integer channel, input logic emg);
     real fastest;
-    fastest = reference.TAU_IN;
-    if (reference.tau_c(emg) < fastest)
-      fastest = reference.tau_c(emg);
+    fastest = reference.tau_slow(emg);
     if (reference.tau_buf(emg) < fastest)
       fastest = reference.tau_buf(emg);
     check($sformatf("time_step_%0s", emg ? "emg" : "ecg"), step_of(channel) <= 0.1 * fastest + 1e-15,

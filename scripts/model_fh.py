@@ -30,13 +30,19 @@ VVP_TIMEOUT = 600
 # the model's equations
 
 def time_constants(values, selected):
+    """The core's two poles, from its nodal equations with the electrode resistance, and the buffer's."""
     tag = ("ECG", "EMG")[selected]
     gm = values[f"GM_{tag}"]
-    gm_buf = values[f"GM_BUF_{tag}"]
-    tau_in = values["R_EL"] * values["CIN"]
-    tau_c = values["CL"] * (values["CIN"] + values["CF"] + values["CP"]) / (gm * values["CF"])
-    tau_buf = values["C_BUF"] / gm_buf + values["R_ISO"] * values["C_BUF"]
-    return tau_in, tau_c, tau_buf
+    cl = values[f"CL_{tag}"]
+    cin, cf, cp = values["CIN"], values["CF"], values["CP"]
+    total = cin + cf + cp
+    tau_in = values["R_EL"] * cin
+    tau_c = (cl * total + cf * (cin + cp)) / (gm * cf)
+    tau_x = (cl * (cf + cp) + cf * cp) / (gm * cf)
+    first, second = tau_in + tau_c, tau_in * tau_x
+    root = math.sqrt(first ** 2 - 4 * second)
+    tau_buf = values["C_BUF"] / values[f"GM_BUF_{tag}"] + values["R_ISO"] * values["C_BUF"]
+    return (first + root) / 2, (first - root) / 2, tau_buf
 
 
 def edge_of_sum(constants):

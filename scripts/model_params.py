@@ -16,9 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 RANGES = {"ecg": 0, "emg": 1}
 
-# capacitances are read where the admittances of the wells and pseudo-resistors
-# are far below those of the capacitors, near the ECG edge
-CAP_FREQUENCY = 100.0
+# capacitances are read near each range's upper edge, where the OTA's own
+# output admittance adds to CL as the loop sees it (in EMG it takes about
+# 1 pF off CL), and where the wells and pseudo-resistors are far below the
+# capacitors
+CAP_FREQUENCY = {0: 300.0, 1: 3000.0}
 NOISE_START, NOISE_STOP = 0.1, 10e3
 FIT_LOW, FIT_HIGH = 0.5, 2e3
 
@@ -28,7 +30,8 @@ PARAMETERS = [
     ("GM_EMG", "gm_emg_ns", 1e9),
     ("CIN", "cin_pf", 1e12),
     ("CF", "cf_pf", 1e12),
-    ("CL", "cl_pf", 1e12),
+    ("CL_ECG", "cl_ecg_pf", 1e12),
+    ("CL_EMG", "cl_emg_pf", 1e12),
     ("CP", "cp_pf", 1e12),
     ("R_EL", "r_el_mohm", 1e-6),
     ("G_P", "g_p_fs", 1e15),
@@ -52,21 +55,23 @@ SCALES = {name: scale for name, _, scale in PARAMETERS}
 PRINTED = {name: printed for name, printed, _ in PARAMETERS}
 
 # given once in the model although they move with the range: the ECG figure is
-# written, and the EMG one printed beside it. CL and C_BUF are taken in ECG
-# alone, because in EMG the lag of the OTA's and the buffer's output
-# conductance reads as a negative capacitance on their outputs.
+# written, and the EMG one printed beside it. C_BUF is taken in ECG alone,
+# because in EMG the lag of the buffer's output conductance reads as a
+# negative capacitance on its output.
 ONCE = {"CP": "cp_emg_pf", "G_J": "g_j_emg_ps", "K_S": "k_s_emg", "C_BUF": "c_buf_emg_pf"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# the sign-off command's own rule: any error voids a run. The block benches
+# the sign-off command's own rule: any error voids a run. A singular matrix
+# that gmin stepping then gets past is a warning only, and the op that
+# follows is judged by its own lines. The block benches
 # reach their point through a settling transient at slow_cold, as they do
 # under the sign-off command; the channel decks here step gmin and sources
 # alone, and their settling transient is off.
 LOG_ERRORS = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
     r"no such command|is not a valid|unable to open|could not find|undefined parameter|"
-    r"too (few|many) parameters|unknown (model|subckt|device)|singular matrix|no convergence",
+    r"too (few|many) parameters|unknown (model|subckt|device)|no convergence",
     re.I | re.M)
 
 
@@ -258,8 +263,72 @@ def cell_names(netlist):
 
 # measurements
 
-def core_gm(setting, selected):
-    lines = body(BENCHES / "core_gm.sp", setting.cells, control=True)
+IDEAL_BIAS = ("inbf", "xmnbf", "ipbf", "xmpbf", "inbr", "xmnbr", "ipbr", "xmpbr", "vemg")
+CORE_LEVELS = ("vvref", "vap", "van", "vout", "vservop", "vservon")
+# the channel's nets as the ac bench names them: VREF is a port of the channel
+LEVELS = {"vref": "vref", "ap": "xch.ap", "an": "xch.an", "otao": "xch.otao", "servop": "xch.servop",
+          "servon": "xch.servon", "nbf": "xch.nbf", "pbf": "xch.pbf", "nbr": "xch.nbr", "pbr": "xch.pbr"}
+BIAS_LINES = ("nbf", "pbf", "nbr", "pbr")
+
+LEVELS_CONTROL = """.control
+set num_threads=1
+optran 1 1 1 0 0 0
+op
+""" + "\n".join(f'let level_{net} = v({node})\necho "level_{net} = $&level_{net}"'
+            for net, node in LEVELS.items()) + """
+set filetype=ascii
+write {raw}
+.endc"""
+CORE_PREFIX = "xch.xcore."
+
+
+def channel_levels(setting, selected):
+    """The core's terminal levels in the channel's own operating point, and its inner nodes' levels there."""
+    lines = body(BENCHES / "ac.sp", setting.cells)
+    raw = f"model_levels_{selected}.raw"
+    text, log = setting.run(f"model_levels_{selected}", "exg_channel operating point", selected, lines,
+                            LEVELS_CONTROL.format(raw=raw).splitlines(), outputs=[raw])
+    levels = {net: figure(text, f"level_{net}", log) for net in LEVELS}
+    plot = read_plot(setting.folder / raw, "operating point")
+    inner = {}
+    for name, vector in plot.vectors.items():
+        node = name.lower()
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if node.startswith(CORE_PREFIX):
+            inner[node[len(CORE_PREFIX):]] = float(np.real(vector[0]))
+    if not inner:
+        raise MeasurementError(f"{raw}: no node of the core in the channel's operating point")
+    levels["inner"] = inner
+    return levels
+
+
+def core_fixture(setting, levels, core=None):
+    """The core_gm bench with every port of the core at its level in the channel's own operating point."""
+    drop = IDEAL_BIAS + CORE_LEVELS + (".nodeset",) + (("xcore",) if core else ())
+    lines = body(BENCHES / "core_gm.sp", setting.cells, drop=drop)
+    lines += [
+        "* the bias lines at the levels that bias_gen gives them in the channel",
+        *(f"v{net} {net} 0 {levels[net]:.6g}" for net in BIAS_LINES),
+        "vemg emg 0 {range * vdd}",
+        f"vvref vref 0 {levels['vref']:.6g}",
+        f"vap ap 0 dc {levels['ap']:.6g} ac 0.5",
+        f"van an 0 dc {levels['an']:.6g} ac 0.5 180",
+        f"vout otao 0 {levels['otao']:.6g}",
+        f"vservop servop 0 {levels['servop']:.6g}",
+        f"vservon servon 0 {levels['servon']:.6g}",
+        "* Newton starts from the channel's own solution, which the fixture repeats, and at slow_cold",
+        "* still needs more than the usual thousand iterations to meet the femtoampere tolerance",
+        ".options itl1=5000",
+    ]
+    lines += [f".nodeset v(xcore.{net})={value:.6g}" for net, value in sorted(levels["inner"].items())]
+    return lines + list(core or ())
+
+
+def core_gm(setting, selected, levels):
+    # the bulk-driven inputs' Gm follows their DC level, which leakage moves by
+    # tens of mV from VREF at slow_cold
+    lines = core_fixture(setting, levels) + body(BENCHES / "core_gm.sp", setting.cells, keep=(), control=True)
     text, log = setting.run(f"model_core_gm_{selected}", "exg_core transconductance", selected, lines)
     return positive(figure(text, "gm_ns", log) * 1e-9, "the core's Gm")
 
@@ -290,9 +359,8 @@ echo "can_f = $&can"
 .endc"""
 
 
-def core_caps(setting, selected):
-    lines = body(BENCHES / "core_gm.sp", setting.cells, drop=("xcore",))
-    lines += [
+def core_caps(setting, selected, levels):
+    core = [
         "* every terminal of the core held by a source, FB on OTAO and the input wells' junctions beside it, "
         "as in the channel",
         "vinp inp vref dc 0 ac 0",
@@ -301,7 +369,8 @@ def core_caps(setting, selected):
         "xwells ap an 0 exg_wells",
         f'.include "{ROOT / "spice" / "exg_wells.spice"}"',
     ]
-    control = CAP_CONTROL.format(f=CAP_FREQUENCY).splitlines()
+    lines = core_fixture(setting, levels, core)
+    control = CAP_CONTROL.format(f=CAP_FREQUENCY[selected]).splitlines()
     text, log = setting.run(f"model_core_caps_{selected}", "exg_core capacitances", selected, lines, control)
     cin = positive(figure(text, "cin_f", log), "Cin")
     cf = positive(figure(text, "cf_f", log), "Cf")
@@ -510,8 +579,9 @@ def measure(setting):
     extra = {}
     per_range = {}
     for tag, selected in RANGES.items():
-        found = {"GM": core_gm(setting, selected)}
-        found.update(core_caps(setting, selected))
+        levels = channel_levels(setting, selected)
+        found = {"GM": core_gm(setting, selected, levels)}
+        found.update(core_caps(setting, selected, levels))
         found["G_AP"] = well_conductance(setting, selected)
         found["K_S"] = servo_gain(setting, selected)
         found.update(output_buffer(setting, selected))
@@ -528,8 +598,9 @@ def measure(setting):
 
     ecg, emg = per_range["ecg"], per_range["emg"]
     values["GM_ECG"], values["GM_EMG"] = ecg["GM"], emg["GM"]
-    for name in ("CIN", "CF", "CL", "CP"):
+    for name in ("CIN", "CF", "CP"):
         values[name] = ecg[name]
+    values["CL_ECG"], values["CL_EMG"] = ecg["CL"], emg["CL"]
     values["R_EL"] = electrode_resistance()
     values["G_P"] = g_p
     values["G_J"] = ecg["G_J"]

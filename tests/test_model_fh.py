@@ -69,12 +69,20 @@ def test_edge_of_sum():
 
 def test_time_constants():
     values = {"GM_ECG": 500e-9, "GM_EMG": 5e-6, "GM_BUF_ECG": 8e-9, "GM_BUF_EMG": 400e-9, "R_EL": 1e6,
-              "CIN": 20e-12, "CF": 0.4e-12, "CP": 0.6e-12, "CL": 3e-12, "C_BUF": 2e-12, "R_ISO": 20e3}
-    tau_in, tau_c, tau_buf = model_fh.time_constants(values, 0)
-    assert tau_in == pytest.approx(20e-6)
-    assert tau_c == pytest.approx(3e-12 * 21e-12 / (500e-9 * 0.4e-12))
+              "CIN": 20e-12, "CF": 0.4e-12, "CP": 0.6e-12, "CL_ECG": 3e-12, "CL_EMG": 2e-12, "C_BUF": 2e-12,
+              "R_ISO": 20e3}
+    slow, fast, tau_buf = model_fh.time_constants(values, 0)
+    # 1 + s (tau_in + tau_c) + s^2 tau_in tau_x, typed out from the nodal equations
+    tau_in = 20e-6
+    tau_c = (3e-12 * 21e-12 + 0.4e-12 * 20.6e-12) / (500e-9 * 0.4e-12)
+    tau_x = (3e-12 * 1e-12 + 0.4e-12 * 0.6e-12) / (500e-9 * 0.4e-12)
+    assert slow + fast == pytest.approx(tau_in + tau_c)
+    assert slow * fast == pytest.approx(tau_in * tau_x)
+    assert slow > fast
     assert tau_buf == pytest.approx(2e-12 / 8e-9 + 20e3 * 2e-12)
-    assert model_fh.time_constants(values, 1)[1] == pytest.approx(tau_c / 10)
+    slow_emg, fast_emg, _ = model_fh.time_constants(values, 1)
+    tau_c_emg = (2e-12 * 21e-12 + 0.4e-12 * 20.6e-12) / (5e-6 * 0.4e-12)
+    assert slow_emg + fast_emg == pytest.approx(tau_in + tau_c_emg)
 
 
 @pytest.mark.parametrize("spoil", ["no fall", "nan", "empty", "zero", "repeat"])
