@@ -220,7 +220,139 @@ junctions, which Magic does not extract, are added beside the core from
 Behavioural model
 -----------------
 
-This section is reserved for the channel's real-number SystemVerilog model:
-its equations, its parameters, and the result of the long model record. The model is not built yet and ``signoff/pending``
-lists it, so the table's ``model_fh`` row, which compares the model's upper
-band edge with the extracted channel, prints as not run.
+``model/exg_channel.sv`` is a real-number SystemVerilog model of the channel
+for the SoC's simulations. It runs in Icarus Verilog (``iverilog -g2012``) at
+a fixed time step DT. It covers the midband gain, the core's two upper poles
+and the output buffer's pole in each range, the high-pass set by the servo,
+the input-referred noise and the supply current in each range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Port
+     - Direction
+     - Type
+     - Description
+   * - INP, INN
+     - input
+     - real
+     - electrode voltages; the model puts R_EL in series with each pin
+   * - OUT
+     - output
+     - real
+     - channel output, clipped 50 mV inside the rails, 0 V while off
+   * - VREF
+     - output
+     - real
+     - VDD/2, 0 V while off
+   * - RANGE
+     - input
+     - logic
+     - 0 ECG, 1 EMG
+   * - VDD
+     - input
+     - real
+     - supply; the channel is off below VDD_MIN (0.5 V)
+   * - IBIAS
+     - input
+     - real
+     - reference current; the channel is off below 0.5 nA
+
+The supply current of the range, scaled by IBIAS/5 nA, is the real ``idd``
+inside the module.
+
+Its poles are computed from physical quantities, so that its agreement with
+the transistors tests its equations:
+
+- midband gain A0 = CIN/CF;
+- the core's nodal equations with R_EL on each input give the denominator
+  1 + s (tau_in + tau_c) + s^2 tau_in tau_x, with tau_in = R_EL CIN,
+  tau_c = (CL C_T + CF (CIN + CP)) / (GM CF),
+  tau_x = (CL (CF + CP) + CF CP) / (GM CF) and C_T = CIN + CF + CP, whose two
+  real poles the model realises;
+- the buffer's pole, tau_buf = C_BUF / GM_BUF + R_ISO C_BUF;
+- the servo integrates OTAO - VREF with TAU_S through a pole pair at F_SERVO
+  with Q_SERVO, and its drive times K_S is an offset at the OTA's input,
+  which reaches OTAO through the noise gain
+  NG(s) = (G_P + G_J + s C_T) / (G_P + s CF);
+- the input-referred noise density EN_WHITE^2 + EN_FLICKER^2/f +
+  EN_JUNCTION^2/f^2 of the range, from a seeded generator, added to INP.
+
+Each section is stepped by its exact exponential, and the servo's pole pair
+by a bilinear step with its frequency prewarped. The model's own functions
+``fh_hz`` and ``fl_hz`` give its upper and lower -3 dB frequencies.
+
+Its parameters are measured by ``scripts/model_params.py`` from block
+benches at the corner: Gm and the capacitances at OTAO and the inputs on the
+extracted core, held at the levels of the channel's own operating point; the
+pseudo-resistor, the servo block, the servo's range and the output buffer on
+their schematics; the noise densities fitted to the channel's ``.noise``; the
+supply current from the channel's operating point. Its defaults are the tt
+figures of ``signoff sim signoff/exg_channel.toml model --corner tt`` on
+2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Parameter
+     - tt default
+     - Quantity
+   * - GM_ECG, GM_EMG
+     - 551 nS, 5504 nS
+     - the core's Gm from AP and AN to OTAO
+   * - CIN, CF, CP
+     - 20.19 pF, 426 fF, 720 fF
+     - input, feedback and other input capacitance
+   * - CL_ECG, CL_EMG
+     - 3.36 pF, 2.21 pF
+     - load at OTAO as the OTA sees it near each edge
+   * - R_EL
+     - 1 Mohm
+     - electrode resistance on each input
+   * - G_P, G_J
+     - 6.4 fS, 18.5 pS
+     - pseudo-resistor and input-well conductance
+   * - TAU_S, F_SERVO, Q_SERVO
+     - 1.39 s, 100 kHz, 0.5
+     - servo integrator and its pole pair
+   * - K_S_ECG, K_S_EMG
+     - 0.113, 0.114
+     - servo drive to the OTA's input offset
+   * - GM_BUF_ECG, GM_BUF_EMG, C_BUF, R_ISO
+     - 8.2 nS, 367 nS, 2.03 pF, 19.6 kohm
+     - output buffer
+   * - EN_WHITE, EN_FLICKER, EN_JUNCTION (ECG)
+     - 2.5, 24.6, 13.7 uV/sqrt(Hz)
+     - input noise densities, the last two at 1 Hz
+   * - EN_WHITE, EN_FLICKER, EN_JUNCTION (EMG)
+     - 1.9, 46.3, 20.7 uV/sqrt(Hz)
+     - input noise densities, the last two at 1 Hz
+   * - IDD_ECG, IDD_EMG
+     - 86.3 nA, 573 nA
+     - supply current at 5 nA on IBIAS
+
+At tt the model gives 33.51 dB, f_H of 334 Hz in ECG and 3596 Hz in EMG, and
+f_L of 0.52 Hz. The ``model`` bench measures the model's upper edge from sine
+amplitudes at every corner and compares it with the ``ac`` deck on the
+extracted channel; the rows model_fh and model_edge_emg in the table above
+hold its figures. ``make model-test`` runs a self-checking testbench of 16
+checks: the gain at 40 Hz within 0.2 dB of CIN/CF, both edges within 5% of
+the model's own functions, OUT settling after a RANGE change, and no unknown
+or non-finite value on OUT through power-up.
+
+The model has no offset transient after a RANGE change, which the transistors
+show (settling plot above), and its transconductances do not follow IBIAS.
+
+Long record
+~~~~~~~~~~~
+
+``make record`` runs a 60 s ECG record on the model at its tt defaults: a
+1 mV, 1 Hz differential sine, a 300 mV step of the electrode offset on INP at
+10 s, noise on with a fixed seed, DT = 20 us. The output settles to within 1% of the signal's amplitude
+(0.42 mV at the output) of a record without the step 8.78 s after the step,
+and the input-referred noise over 0.5 to 150 Hz, taken from the record
+without the step after the sine is fitted and taken off, is 68.4 uVrms
+against 68.9 uVrms from the model's own density (model, ``make record`` on
+2026-12-25, 152 s of CPU time).

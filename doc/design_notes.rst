@@ -1216,25 +1216,77 @@ takes about 1.1 pF off OTAO in EMG (2.21 pF against 3.36 pF at tt). Errors:
      - 2434 Hz
      - 30.6%
 
-The row stays open in EMG at 70 C. There the extracted channel's response
-rises to 34.17 dB at 316 Hz, 0.6 dB above CIN/CF, and falls by 1.6 dB by
-1 kHz with little phase, so its edge, taken 3 dB below that peak, falls at
-2434 Hz at fast_hot_low. Runs of the ``ac`` deck on that corner, each
+After attempt 3 the row was still missed in EMG at 70 C. There the extracted
+channel's response rises to 34.17 dB at 316 Hz, 0.6 dB above CIN/CF, and falls
+by 1.6 dB by 1 kHz with little phase, so its edge, taken 3 dB below that peak,
+falls at 2434 Hz at fast_hot_low. Runs of the ``ac`` deck on that corner, each
 changed in one place: with 1 uF from VREF to ground the edge stays at
 2453 Hz, so VREF's own impedance is not the cause. With 1 uF from SERVOP and
 SERVON to ground, which holds the servo's drive at AC, the band is flat at
-32.88 dB and the edge is 3574 Hz, 11% above the model's 3179 Hz. The peak is
-therefore the servo loop's. On the core at the channel's levels, Gm and the
-capacitance at OTAO are flat to 4 kHz, and the servo drive's gain to the
-input is 0.133 and flat to 1 kHz (``servo_range`` gives 0.096 as its mean
-over the full swing). The model's servo is an ideal integrator through the
-noise gain, which does not peak there. Next, the servo's own transfer from
-OTAO to its drive is to be measured to 1 kHz at 70 C and given to the model.
+32.88 dB and the edge is 3574 Hz. The peak is therefore the servo loop's. On
+the core at the channel's levels, Gm and the capacitance at OTAO are flat to
+4 kHz, and the servo drive's gain to the input is flat to 1 kHz. The servo
+block's own transfer from OTAO to its drive is an integrator up to about
+50 Hz at 70 C, but its phase then falls by a further 180 degrees, through
+-90 degrees near 400 Hz with a Q near 1: R_s is 60 Gohm there, and the
+charge of its own gates and well makes a pole pair with it.
+
+Attempt 4, the servo's pole pair and its sensing point. The parameter script
+measures the servo block's transfer to 100 kHz and gives the model the
+frequency where its phase is 90 degrees below an integrator's (F_SERVO) and
+the gain there against an integrator's (Q_SERVO). At 27 C and below the pair
+lies under the drive's own capacitive feedthrough, which holds the phase up,
+and the script puts it at 100 kHz with a Q of 0.5. The servo's gain K_S is
+taken in each range. The model's servo now senses OTAO, as the circuit's does,
+and not OUT, because in ECG the buffer's own pole near 650 Hz would otherwise
+add its phase to the servo loop. Errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ECG model
+     - ECG transistors
+     - ECG error
+     - EMG model
+     - EMG transistors
+     - EMG error
+   * - tt
+     - 333 Hz
+     - 335 Hz
+     - 0.5%
+     - 3595 Hz
+     - 4041 Hz
+     - 11.1%
+   * - slow_cold
+     - 308 Hz
+     - 304 Hz
+     - 1.3%
+     - 2883 Hz
+     - 2993 Hz
+     - 3.7%
+   * - fast_hot
+     - 349 Hz
+     - 379 Hz
+     - 8.1%
+     - 2714 Hz
+     - 2574 Hz
+     - 5.5%
+   * - fast_hot_low
+     - 330 Hz
+     - 366 Hz
+     - 9.8%
+     - 2543 Hz
+     - 2434 Hz
+     - 4.5%
+
+The row model_fh is met at every corner in both ranges. The largest error,
+11.1% at tt in EMG, has the model slower than the transistors.
 
 Under the planted four-unit EMG step the model's EMG edge moves with the
-transistors' (``signoff sim`` in a patched copy): tt 1999 Hz, slow_cold
-1682 Hz, fast_hot 1949 Hz and fast_hot_low 1822 Hz, against 2143, 1690, 1496
-and 1394 Hz on the extracted channel. The row model_edge_emg (the model's
+transistors' (``signoff sim`` in a patched copy, after attempt 4): tt
+1999 Hz, slow_cold 1682 Hz, fast_hot 1594 Hz and fast_hot_low 1480 Hz,
+against 2143, 1690, 1496 and 1394 Hz on the extracted channel. The row model_edge_emg (the model's
 EMG edge at 2000 Hz or more) catches it.
 
 The parameter script's fixture for the core did not find an operating point

@@ -4,18 +4,21 @@ module exg_channel #(
   // defaults: the tt figures of scripts/model_params.py in the model bench,
   // signoff sim signoff/exg_channel.toml model --corner tt, 2026-12-25,
   // block benches on the extracted core and the schematic blocks
-  parameter real GM_ECG = 5.515e-07,
+  parameter real GM_ECG = 5.514e-07,
   parameter real GM_EMG = 5.504e-06,
   parameter real CIN = 2.019e-11,
   parameter real CF = 4.262e-13,
   parameter real CL_ECG = 3.358e-12,
-  parameter real CL_EMG = 2.214e-12,
+  parameter real CL_EMG = 2.213e-12,
   parameter real CP = 7.197e-13,
   parameter real R_EL = 1e+06,
   parameter real G_P = 6.378e-15,
   parameter real G_J = 1.851e-11,
-  parameter real TAU_S = 1.387,
-  parameter real K_S = 0.113,
+  parameter real TAU_S = 1.388,
+  parameter real F_SERVO = 1e+05,
+  parameter real Q_SERVO = 0.5,
+  parameter real K_S_ECG = 0.113,
+  parameter real K_S_EMG = 0.114,
   parameter real GM_BUF_ECG = 8.185e-09,
   parameter real GM_BUF_EMG = 3.672e-07,
   parameter real C_BUF = 2.025e-12,
@@ -94,10 +97,13 @@ module exg_channel #(
   real electrode_p, electrode_n;
   real charge_p, charge_n;
   real otao_ideal, otao, out_buffer;
-  real servo;
+  real servo, servo_drive;
+  real servo_in[1:2], servo_out[1:2], servo_a[0:2];
   real flicker[0:FLICKER_SECTIONS-1];
   real flicker_total, junction;
 
+  real prewarp;
+  logic servo_pair;
   real ap, an, offset, candidate, headroom, vin_noise, relative_out, fresh, fastest;
   logic emg_range, powered, noted;
   integer k;
@@ -146,22 +152,38 @@ module exg_channel #(
     fh_hz = $sqrt(low * high);
   endfunction
 
-  // servo loop: K_S NG(s) / (s TAU_S), NG(s) = (G_P + G_J + s C_TOTAL) / (G_P + s CF)
-  function automatic real servo_loop_gain(input real f);
-    real w;
-    w = 2.0 * PI * f;
-    servo_loop_gain = K_S / (w * TAU_S)
-                      * $sqrt((G_TOTAL ** 2 + (w * C_TOTAL) ** 2) / (G_P ** 2 + (w * CF) ** 2));
+  function automatic real k_s(input logic emg);
+    k_s = emg ? K_S_EMG : K_S_ECG;
   endfunction
 
-  function automatic real servo_unity_hz();
+  // the servo's own pole pair above its unity frequency, from the charge of
+  // R_s's gates and well: 1 / (1 + s / (w0 Q) + (s / w0)^2), as re and im
+  // of its inverse
+  function automatic real servo_pair_re(input real f);
+    servo_pair_re = 1.0 - (f / F_SERVO) ** 2;
+  endfunction
+
+  function automatic real servo_pair_im(input real f);
+    servo_pair_im = f / (F_SERVO * Q_SERVO);
+  endfunction
+
+  // servo loop: K_S NG(s) / (s TAU_S) and its pole pair, NG(s) = (G_P + G_J + s C_TOTAL) / (G_P + s CF)
+  function automatic real servo_loop_gain(input real f, input logic emg);
+    real w;
+    w = 2.0 * PI * f;
+    servo_loop_gain = k_s(emg) / (w * TAU_S)
+                      * $sqrt((G_TOTAL ** 2 + (w * C_TOTAL) ** 2) / (G_P ** 2 + (w * CF) ** 2))
+                      / $sqrt(servo_pair_re(f) ** 2 + servo_pair_im(f) ** 2);
+  endfunction
+
+  function automatic real servo_unity_hz(input logic emg);
     real low, high, middle;
     integer i;
     low = 1e-9;
     high = 1e6;
     for (i = 0; i < 200; i = i + 1) begin
       middle = $sqrt(low * high);
-      if (servo_loop_gain(middle) > 1.0)
+      if (servo_loop_gain(middle, emg) > 1.0)
         low = middle;
       else
         high = middle;
@@ -169,8 +191,8 @@ module exg_channel #(
     servo_unity_hz = $sqrt(low * high);
   endfunction
 
-  function automatic real fl_estimate_hz();
-    fl_estimate_hz = K_S * C_TOTAL / (2.0 * PI * CF * TAU_S);
+  function automatic real fl_estimate_hz(input logic emg);
+    fl_estimate_hz = k_s(emg) * C_TOTAL / (2.0 * PI * CF * TAU_S);
   endfunction
 
   function automatic real input_corner_hz();
@@ -178,21 +200,27 @@ module exg_channel #(
   endfunction
 
   // whole response against A0: s CF / (G_P + s CF) on the signal, the servo
-  // loop closed around it and the upper poles D(s), which gives
-  // s^2 CF TAU_S / ((G_P + s CF) s TAU_S D(s) + K_S (G_TOTAL + s C_TOTAL))
+  // loop with its pole pair P(s) closed around it and the core's poles D(s),
+  // which gives s^2 CF TAU_S / ((G_P + s CF) s TAU_S / D(s) + K_S P(s) (G_TOTAL + s C_TOTAL)),
+  // then the buffer's pole; both sides are multiplied by 1 / P(s)
   function automatic real relative_gain(input real f, input logic emg);
-    real w, a, b, c, d_re, d_im, p_re, p_im, den_re, den_im;
+    real w, a, b, c, d_re, d_im, p_re, p_im, q_re, q_im, den_re, den_im, pd_re, pd_im;
     w = 2.0 * PI * f;
     a = w * tau_fast(emg);
     b = w * tau_slow(emg);
     c = w * tau_buf(emg);
-    d_re = 1.0 - (a * b + b * c + c * a);
-    d_im = a + b + c - a * b * c;
+    d_re = 1.0 - a * b;
+    d_im = a + b;
     p_re = -w * w * CF * TAU_S;
     p_im = w * G_P * TAU_S;
-    den_re = p_re * d_re - p_im * d_im + K_S * G_TOTAL;
-    den_im = p_re * d_im + p_im * d_re + K_S * w * C_TOTAL;
-    relative_gain = w * w * CF * TAU_S / $sqrt(den_re ** 2 + den_im ** 2);
+    q_re = servo_pair_re(f);
+    q_im = servo_pair_im(f);
+    pd_re = p_re * d_re - p_im * d_im;
+    pd_im = p_re * d_im + p_im * d_re;
+    den_re = pd_re * q_re - pd_im * q_im + k_s(emg) * G_TOTAL;
+    den_im = pd_re * q_im + pd_im * q_re + k_s(emg) * w * C_TOTAL;
+    relative_gain = w * w * CF * TAU_S * $sqrt(q_re ** 2 + q_im ** 2) / $sqrt(den_re ** 2 + den_im ** 2)
+                    / $sqrt(1.0 + c ** 2);
   endfunction
 
   // first rise through -3 dB on a 20-per-decade scan, then bisection
@@ -248,16 +276,22 @@ module exg_channel #(
     otao = 0.0;
     out_buffer = 0.0;
     servo = 0.0;
+    servo_drive = 0.0;
+    servo_in[1] = 0.0;
+    servo_in[2] = 0.0;
+    servo_out[1] = 0.0;
+    servo_out[2] = 0.0;
   endtask
 
   initial begin
     if (!(CIN > 0.0 && CF > 0.0 && CL_ECG > 0.0 && CL_EMG > 0.0 && CP >= 0.0 && GM_ECG > 0.0 && GM_EMG > 0.0
           && GM_BUF_ECG > 0.0 && GM_BUF_EMG > 0.0 && C_BUF > 0.0 && R_ISO >= 0.0 && R_EL >= 0.0
-          && G_P > 0.0 && G_J >= 0.0 && TAU_S > 0.0 && K_S > 0.0 && DT > 0.0))
+          && G_P > 0.0 && G_J >= 0.0 && TAU_S > 0.0 && K_S_ECG > 0.0 && K_S_EMG > 0.0 && F_SERVO > 0.0 && Q_SERVO > 0.0
+          && DT > 0.0))
       $fatal(1, "%m: a capacitance, conductance, gain or time parameter is not positive");
     $display("%m: A0 %.2f (%.2f dB), f_H %.1f Hz ECG and %.1f Hz EMG (sum estimate %.1f and %.1f Hz), f_L %.3f Hz (servo unity %.3f Hz, estimate %.3f Hz, input corner %.3f Hz)",
              A0, 20.0 * $log10(A0), fh_hz(1'b0), fh_hz(1'b1), fh_sum_hz(1'b0), fh_sum_hz(1'b1),
-             fl_hz(1'b0), servo_unity_hz(), fl_estimate_hz(), input_corner_hz());
+             fl_hz(1'b0), servo_unity_hz(1'b0), fl_estimate_hz(1'b0), input_corner_hz());
 
     in_decay[0] = decay(TAU_FAST_ECG, DT);
     in_decay[1] = decay(TAU_FAST_EMG, DT);
@@ -274,6 +308,14 @@ module exg_channel #(
     feedback_pole = G_P / CF;
     feedback_decay = $exp(-feedback_pole * DT);
     feedback_gain = hold_gain(feedback_pole, DT);
+
+    // servo pole pair, bilinear with its frequency prewarped; a pair above a
+    // tenth of the step's rate is passed straight through
+    servo_pair = (F_SERVO * DT < 0.1);
+    prewarp = servo_pair ? 1.0 / $tan(PI * F_SERVO * DT) : 1.0;
+    servo_a[0] = 1.0 + prewarp / Q_SERVO + prewarp ** 2;
+    servo_a[1] = 2.0 - 2.0 * prewarp ** 2;
+    servo_a[2] = 1.0 - prewarp / Q_SERVO + prewarp ** 2;
 
     // noise: one-sided densities, white at the step's own bandwidth
     white_sigma[0] = EN_WHITE_ECG / $sqrt(2.0 * DT);
@@ -357,8 +399,17 @@ module exg_channel #(
 
         // offset that the servo puts at the OTA input; its full
         // differential swing is VDD/2, as servo_range drives it
-        offset = -K_S * servo;
-        servo = clip(servo + DT / TAU_S * relative_out, VDD / 2.0);
+        offset = -k_s(emg_range) * servo_drive;
+        servo = clip(servo + DT / TAU_S * clip(otao, headroom), VDD / 2.0);
+        if (servo_pair)
+          servo_drive = (servo + 2.0 * servo_in[1] + servo_in[2]
+                         - servo_a[1] * servo_out[1] - servo_a[2] * servo_out[2]) / servo_a[0];
+        else
+          servo_drive = servo;
+        servo_in[2] = servo_in[1];
+        servo_in[1] = servo;
+        servo_out[2] = servo_out[1];
+        servo_out[1] = servo_drive;
 
         // AP and AN; charge = C_TOTAL v - CIN electrode, less CF otao on AN
         ap = (charge_p + CIN * electrode_p) / C_TOTAL;

@@ -68,9 +68,10 @@ def edge_of_cascade(constants, drop_db=HALF_POWER_DB, steps=200):
     return (low + high) / 2
 
 
-def lower_edge(values):
+def lower_edge(values, selected):
     total = values["CIN"] + values["CF"] + values["CP"]
-    servo = values["K_S"] * total / (2 * math.pi * values["CF"] * values["TAU_S"])
+    gain = values[("K_S_ECG", "K_S_EMG")[selected]]
+    servo = gain * total / (2 * math.pi * values["CF"] * values["TAU_S"])
     inputs = (values["G_J"] + values["G_P"]) / (2 * math.pi * total)
     return max(servo, inputs)
 
@@ -197,7 +198,7 @@ def model_amplitude(image, frequency, settle, selected, supply, index):
 def model_edge(folder, values, selected, supply):
     constants = time_constants(values, selected)
     guess = edge_of_cascade(constants)
-    corner = lower_edge(values)
+    corner = lower_edge(values, selected)
     image = compile_model(folder)
     measured = {}
 

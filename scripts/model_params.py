@@ -37,7 +37,10 @@ PARAMETERS = [
     ("G_P", "g_p_fs", 1e15),
     ("G_J", "g_j_ps", 1e12),
     ("TAU_S", "tau_s_s", 1.0),
-    ("K_S", "k_s", 1.0),
+    ("F_SERVO", "f_servo_hz", 1.0),
+    ("Q_SERVO", "q_servo", 1.0),
+    ("K_S_ECG", "k_s_ecg", 1.0),
+    ("K_S_EMG", "k_s_emg", 1.0),
     ("GM_BUF_ECG", "gm_buf_ecg_ns", 1e9),
     ("GM_BUF_EMG", "gm_buf_emg_ns", 1e9),
     ("C_BUF", "c_buf_pf", 1e12),
@@ -58,7 +61,7 @@ PRINTED = {name: printed for name, printed, _ in PARAMETERS}
 # written, and the EMG one printed beside it. C_BUF is taken in ECG alone,
 # because in EMG the lag of the buffer's output conductance reads as a
 # negative capacitance on its output.
-ONCE = {"CP": "cp_emg_pf", "G_J": "g_j_emg_ps", "K_S": "k_s_emg", "C_BUF": "c_buf_emg_pf"}
+ONCE = {"CP": "cp_emg_pf", "G_J": "g_j_emg_ps", "C_BUF": "c_buf_emg_pf"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -411,10 +414,58 @@ def pseudo_conductance(setting):
     return 1 / positive(figure(text, "r_tohm", log) * 1e12, "the pseudo-resistance")
 
 
-def servo_time_constant(setting):
-    lines = body(BENCHES / "servo_block.sp", setting.cells, control=True)
-    text, log = setting.run("model_servo_block", "dc_servo integrator", 0, lines)
-    return positive(figure(text, "rc_s", log), "the servo's R_s C_s")
+SERVO_CONTROL = """.control
+set num_threads=1
+op
+ac dec 20 1u 100k
+let h = (v(servop) - v(servon)) / (v(otao) - v(vref))
+set filetype=ascii
+write {raw} h
+.endc"""
+
+
+def servo_response(frequency, response):
+    """Integrator time constant, and the frequency and Q of the pole pair above its unity frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 8 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the servo's response has too few or unordered points")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasurementError("the servo's response is not finite")
+    magnitude = np.abs(response)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        raise MeasurementError("the servo's response never falls through unity")
+    i = below[0]
+    fraction = np.log(magnitude[i]) / np.log(magnitude[i] / magnitude[i + 1])
+    unity = frequency[i] * (frequency[i + 1] / frequency[i]) ** fraction
+    tau = 1 / (2 * np.pi * unity)
+    # phase against an ideal integrator of either sign, unwrapped from the unity frequency up
+    phase = np.unwrap(np.angle(response))
+    ideal = np.pi / 2 * np.sign(np.sin(phase[i]))
+    excess = phase - (ideal + 2 * np.pi * np.round((phase[i] - ideal) / (2 * np.pi)))
+    past = np.nonzero((np.arange(frequency.size) > i) & (excess <= -np.pi / 2))[0]
+    if past.size == 0:
+        # at 27 C and below the pair lies under the drive's own feedthrough,
+        # which holds the phase up: put it at the sweep's end, with two real poles
+        return tau, frequency[-1], 0.5
+    j = past[0]
+    fraction = (excess[j - 1] + np.pi / 2) / (excess[j - 1] - excess[j])
+    pole = frequency[j - 1] * (frequency[j] / frequency[j - 1]) ** fraction
+    gain = np.interp(np.log(pole), np.log(frequency), np.log(magnitude))
+    quality = np.exp(gain) * 2 * np.pi * pole * tau
+    return tau, pole, quality
+
+
+def servo_transfer(setting):
+    lines = body(BENCHES / "servo_block.sp", setting.cells)
+    raw = "model_servo_block.raw"
+    text, log = setting.run("model_servo_block", "dc_servo integrator", 0, lines,
+                            SERVO_CONTROL.format(raw=raw).splitlines(), outputs=[raw])
+    plot = read_plot(setting.folder / raw, "ac analysis")
+    tau, pole, quality = servo_response(np.real(plot["frequency"]), plot["h"])
+    return {"TAU_S": positive(tau, "the servo's R_s C_s"), "F_SERVO": positive(pole, "the servo's pole pair"),
+            "Q_SERVO": positive(quality, "the Q of the servo's pole pair")}
 
 
 def servo_gain(setting, selected):
@@ -604,8 +655,8 @@ def measure(setting):
     values["R_EL"] = electrode_resistance()
     values["G_P"] = g_p
     values["G_J"] = ecg["G_J"]
-    values["TAU_S"] = servo_time_constant(setting)
-    values["K_S"] = ecg["K_S"]
+    values.update(servo_transfer(setting))
+    values["K_S_ECG"], values["K_S_EMG"] = ecg["K_S"], emg["K_S"]
     values["GM_BUF_ECG"], values["GM_BUF_EMG"] = ecg["GM_BUF"], emg["GM_BUF"]
     values["C_BUF"], values["R_ISO"] = ecg["C_BUF"], ecg["R_ISO"]
     for kind in ("WHITE", "FLICKER", "JUNCTION"):

@@ -168,3 +168,40 @@ def test_parameter_files(tmp_path):
     assert "generated" in plain[0]
     assert [line.split(" = ")[0] for line in plain[1:]] == list(values)
     assert float(plain[2].split(" = ")[1]) == pytest.approx(2e-9)
+
+
+# servo response
+
+def integrator(sign, tau, pole, quality, top=1e5):
+    frequency = np.logspace(-6, np.log10(top), 221)
+    s = 2j * np.pi * frequency
+    response = sign / (s * tau)
+    if pole:
+        response = response / (1 + s / (2 * np.pi * pole * quality) + (s / (2 * np.pi * pole)) ** 2)
+    return frequency, response
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tau, pole, quality", [(0.024, 400, 1.0), (45, 20, 2.0), (1.4, 3000, 0.7)])
+def test_servo_response_finds_its_pair(sign, tau, pole, quality):
+    found = model_params.servo_response(*integrator(sign, tau, pole, quality))
+    assert found == pytest.approx((tau, pole, quality), rel=0.01)
+
+
+def test_servo_response_without_a_pair_in_the_sweep():
+    tau, pole, quality = model_params.servo_response(*integrator(1, 1.4, None, None))
+    assert tau == pytest.approx(1.4, rel=0.01)
+    assert (pole, quality) == (1e5, 0.5)
+
+
+@pytest.mark.parametrize("spoil", ["flat", "nan", "short"])
+def test_servo_response_refuses_bad_sweeps(spoil):
+    frequency, response = integrator(1, 0.024, 400, 1.0)
+    if spoil == "flat":
+        response = np.full_like(response, 0.5)
+    elif spoil == "nan":
+        response[40] = np.nan
+    else:
+        frequency, response = frequency[:5], response[:5]
+    with pytest.raises(MeasurementError):
+        model_params.servo_response(frequency, response)
