@@ -14,11 +14,11 @@ LAIMER-EXG is one biopotential front-end channel for a wearable ECG and EMG patc
  VDD/VSS divider --> vref_buf --> VREF
 ```
 
-The channel runs at every corner with its core drawn and extracted and the servo in place. It meets its gain and function at tt and slow_cold, both band edges and every loop margin at every corner, and both power rows. At 70 C the input wells leak 1.5 to 1.9 nS, so the servo, which must cross at twice the wells' own corner, sets a high-pass near 23 Hz in ECG and 39 Hz in EMG, and the ECG gain and the 40 Hz transient gain fall below 33 dB there. The noise rows, the aux chain's levels, the model and the datasheet are open, and every figure not met is listed in `signoff/pending`.
+The channel runs at every corner with its core drawn and extracted and the servo in place. It meets its gain and function at tt and slow_cold, both band edges and every loop margin at every corner, and both power rows. At 70 C the input wells leak 1.5 to 1.9 nS, so the servo, which must cross at twice the wells' own corner, sets a high-pass near 23 Hz in ECG and 39 Hz in EMG, and the ECG gain and the 40 Hz transient gain fall below 33 dB there. A real-number SystemVerilog model of the channel (`model/exg_channel.sv`), with its parameters measured from block benches at each corner, agrees with the extracted channel's upper band edge within 11.1% at every corner in both ranges. The noise rows and the aux chain's levels are open, and every figure not met is listed in `signoff/pending`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and run.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-12-25, except the two rows of the core alone, from `signoff run signoff/exg_core.toml` the same day; none comes from the model. The netlist column says what was simulated: "extracted" is the channel with its core (`exg_core`) extracted from the drawn layout and the other blocks as schematics; "schematic" is a block bench that takes `epfp_ota`, `pseudo_res` or a buffer apart, on their schematics (without wire loads, with the input wells' substrate junctions of `spice/exg_wells.spice`). The worst figure over the four corners (tt; slow_cold: ss, 0.55 V, 0 C; fast_hot: ff, 0.7 V, 70 C; fast_hot_low: ff, 0.55 V, 70 C) is given beside the tt figure, with its corner.
+All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-12-25, except the rows of the core alone, from `signoff run signoff/exg_core.toml` the same day. Only the model rows involve the model, which they compare with the extracted channel. The netlist column says what was simulated: "extracted" is the channel with its core (`exg_core`) extracted from the drawn layout and the other blocks as schematics; "schematic" is a block bench that takes `epfp_ota`, `pseudo_res` or a buffer apart, on their schematics (without wire loads, with the input wells' substrate junctions of `spice/exg_wells.spice`). The worst figure over the four corners (tt; slow_cold: ss, 0.55 V, 0 C; fast_hot: ff, 0.7 V, 70 C; fast_hot_low: ff, 0.55 V, 70 C) is given beside the tt figure, with its corner.
 
 | Figure | Netlist | ECG tt | ECG worst | EMG tt | EMG worst | Limit |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,10 @@ All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-
 | supply power | extracted | 51.8 nW | | 343.8 nW | | 60 nW, 350 nW |
 | core Gm, AP and AN to OTAO, core alone | extracted | 542 nS | 376 nS, fast_hot_low | 5524 nS | 4485 nS, fast_hot_low | 300 nS or more |
 | core area (bounding box) | drawn | 136,740 um2 | | | | 80,000 um2 (stretch) |
+| model's f_H against the extracted channel | model | 0.5% | 9.8%, fast_hot_low | 11.1% | 11.1%, tt | 15% or less |
+| model's f_H | model | 333 Hz | | 3595 Hz | 2543 Hz, fast_hot_low | 2 kHz or more in EMG |
+| farthest N+ area from a substrate tie (LU.b) | drawn | 16.2 um | | | | 20 um or less |
+| spaces under the wide-metal rules | drawn | 0 | | | | none |
 | latch ratio | schematic | 0.69 | 0.71, slow_cold | 0.70 | 0.71, slow_cold | 0.85 or less |
 | Gm against the EPFP prediction | schematic | -14.6% | -30.5%, fast_hot | -12.0% | -23.8%, slow_cold | within 20% |
 | Gm(EMG)/Gm(ECG) | schematic | 10.2 | 9.88, slow_cold | | | 9.5 or more |
@@ -52,16 +56,18 @@ The drawn core (`layout/exg_core.tcl`, `make layout`) has no DRC error in the ki
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`; the tests and the layout picture use KLayout's Python module, which `make test` installs into build/venv. Only a run whose last line is SIGNOFF PASS is signed off. Two commands do the whole set-up on a fresh machine:
+The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice, Magic, Icarus Verilog (`iverilog`, `vvp`) and the IHP SG13G2 kit under `$PDK_ROOT`; the tests, the layout picture and the datasheet's plots use KLayout's Python module, NumPy and Matplotlib, which `make test` installs into build/venv. Only a run whose last line is SIGNOFF PASS is signed off. Two commands do the whole set-up on a fresh machine:
 
 ```
 make tran    # netlists every cell, draws the core and runs the whole-channel transient at tt, printing its gain
 make test    # builds a Python environment in build/venv and runs the tests
 ```
 
-`make layout` draws the core into `build/layout/exg_core.gds` and writes the schematic it is matched against, `build/spice/exg_core.spice`; `make doc/exg_core_layout.png` draws the picture above from it. `make signoff` runs `signoff run` on each configuration in `signoff/`: `exg_channel.toml` judges the specification's rows on the channel, `exg_core.toml` the drawn core's DRC, LVS, planted layout fault and its own row. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+`make layout` draws the core into `build/layout/exg_core.gds` and writes the schematic it is matched against, `build/spice/exg_core.spice`; `make doc/exg_core_layout.png` draws the picture above from it. `make signoff` runs `signoff run` on each configuration in `signoff/`: `exg_channel.toml` judges the specification's rows on the channel and its two planted circuit faults (the aux outputs crossed to the wrong input gates, and the EMG step built with four extra units instead of nine, in `tests/faults/`), `exg_core.toml` the drawn core's DRC, LVS, planted layout fault, its own Gm and two of the kit's rules measured by `scripts/kit_rules.py`. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
 
-Two targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
+The model has targets of its own: `make model-test` runs its self-checking testbench in Icarus (the tests run it too), and `make record` runs a 60 s ECG record on it with a 1 Hz signal and a 300 mV electrode step and prints the output's settling time and noise (8.78 s and 68.4 uVrms at tt, 152 s of CPU time). `make datasheet`, after `make signoff`, writes the datasheet's table from the sign-off runs and draws its plots from runs of its own.
+
+Two further targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
 
 - `make powerup` runs the power-up and RANGE-step bench of `sim/powerup.toml` at tt, slow_cold and fast_hot in both ranges, and writes `build/powerup/summary.txt`.
 - `make crossings` runs every bench of `sim/crossings.toml` at its eight crossing corners without mismatch samples, and writes `build/crossings/summary.txt`. It fails if any run failed.
@@ -92,7 +98,7 @@ Two targets run outside CI. `CORNERS=` on the command line narrows either to som
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts/gm.py`. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The times were taken on the core's first drawing, which has the same devices and wider spacing of its tracks only. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
+Each bench is a plain ngspice deck in `benches/`, except `gm`, `model` and `kit_rules`, which are scripts. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The times were taken on the core's first drawing, which has the same devices and wider spacing of its tracks only. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
 
 | Bench | Measures | CPU time |
 |---|---|---|
@@ -112,6 +118,8 @@ Each bench is a plain ngspice deck in `benches/`, except `gm`, which is `scripts
 | `gm` | n, eta, a, Gm against its prediction, Gm step, latch ratio | 3.2 s |
 | `bias` | unit currents and the RANGE step | 1.3 s |
 | `pseudo_res` | pseudo-resistance at half supply | 1.1 s |
+| `model` (`scripts/model_fh.py`) | the model's parameters from block benches, its f_H from sine amplitudes in Icarus, and the `ac` deck on the extracted channel | 44 s |
+| `kit_rules` (`signoff/exg_core.toml`, `scripts/kit_rules.py`) | LU.b distance, the wide-metal spaces, and NMOS bulks off VSS in the extracted netlist | 2.9 s |
 | `core_gm` (`signoff/exg_core.toml`) | the extracted core alone: open-loop Gm from AP and AN to OTAO, output current at balance | 3.1 s |
 | `powerup` (`sim/powerup.toml`) | settling after VDD ramps up and after RANGE flips; CPU time for ECG alone | 11 s |
 | `servo_block` (`sim/servo.toml`) | `dc_servo` alone: integrator unity frequency and R_s, output swing, offset, leakage times R_s, own noise, supply current | 2.7 s |
@@ -120,6 +128,7 @@ Channel benches find their operating point by Newton's method with gmin and sour
 
 ## Documents
 
+- `doc/datasheet.rst`: the channel's reference manual, with every figure, its source and run.
 - `doc/design_review.rst`: the review's findings, their fixes and the bench or row that covers each.
 - `doc/design_notes.rst`: design failures met so far, their causes and fixes, and the attempts on each missed row.
 - `signoff/pending`: every row not met and every part of the specification not built yet.
