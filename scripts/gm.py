@@ -184,7 +184,7 @@ def misses(gm_meas, gm_pred, ratio):
 
 # simulation
 
-def simulate(deck, text, outputs):
+def simulate(deck, text, outputs, errors=LOG_ERRORS):
     deck = Path(deck)
     for output in outputs:
         Path(output).unlink(missing_ok=True)
@@ -193,7 +193,7 @@ def simulate(deck, text, outputs):
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    found = LOG_ERRORS.search(log.read_text(errors="replace"))
+    found = errors.search(log.read_text(errors="replace"))
     if done.returncode or found:
         reason = found[0].strip() if found else f"exit code {done.returncode}"
         raise MeasurementError(f"ngspice failed on {deck.name} ({reason}), see {log}")

@@ -2,14 +2,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gm import read_subcircuit, spice_number
+from gm import read_subcircuit, simulate, spice_number
 from spice_raw import MeasurementError, read_plot
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,24 +115,6 @@ def positive(value, what):
 
 
 # decks
-
-def simulate(deck, text, outputs):
-    deck = Path(deck)
-    for output in outputs:
-        Path(output).unlink(missing_ok=True)
-    deck.write_text(text)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    found = LOG_ERRORS.search(log.read_text(errors="replace"))
-    if done.returncode or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise MeasurementError(f"ngspice failed on {deck.name} ({reason}), see {log}")
-    for output in outputs:
-        if not Path(output).is_file():
-            raise MeasurementError(f"ngspice wrote no {Path(output).name}, see {log}")
-
 
 def _resolve(word, folder):
     path = Path(word.strip("\"'").replace("$ROOT", str(ROOT)))
@@ -256,7 +237,7 @@ class Setting:
     def run(self, stem, title, selected, lines, control=(), outputs=()):
         path = self.folder / f"{stem}.sp"
         simulate(path, self.deck(f"{title}, {self.corner}", selected, lines, control),
-                 [self.folder / output for output in outputs])
+                 [self.folder / output for output in outputs], LOG_ERRORS)
         return path.with_suffix(".log").read_text(errors="replace"), path.with_suffix(".log")
 
 
