@@ -31,6 +31,7 @@ SOURCES = {
     "cmrr": "extracted",
     "core_gm": "extracted",
     "exg_core": "drawn",
+    "kit_rules": "drawn",
     "ota_dc": "schematic",
     "servo": "schematic",
     "servo_range": "schematic",
