@@ -342,8 +342,13 @@ checks: the gain at 40 Hz within 0.2 dB of CIN/CF, both edges within 5% of
 the model's own functions, OUT settling after a RANGE change, and no unknown
 or non-finite value on OUT through power-up.
 
-The model has no offset transient after a RANGE change, which the transistors
-show (settling plot above), and its transconductances do not follow IBIAS.
+The model's lower edge is about half the transistors' (0.52 Hz against
+1.05 Hz at tt in ECG), because K_S is the servo's gain averaged over its full
+swing (``servo_range``), while the small-signal gain that sets f_L is higher
+(0.133 against 0.096 in EMG at fast_hot_low, measured on the core at the
+channel's levels). The model has no offset transient after a RANGE change,
+which the transistors show (settling plot above), and its transconductances
+do not follow IBIAS.
 
 Long record
 ~~~~~~~~~~~

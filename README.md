@@ -27,7 +27,7 @@ All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-
 | transient gain, 5 mismatch samples at tt | extracted | 33.17 to 33.57 dB over both ranges | | | | 33 to 35 dB |
 | f_H | extracted | 335 Hz | 304 to 379 Hz | 4041 Hz | 2434 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
 | f_L | extracted | 1.05 Hz | 24.0 Hz, fast_hot | 0.99 Hz | 39.2 Hz, fast_hot | 0.5 Hz or less |
-| input noise | extracted | 71.6 uVrms | 745 uVrms, fast_hot | 156 uVrms | 156 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
+| input noise | extracted | 72.8 uVrms | 749 uVrms, fast_hot | 156 uVrms | 156 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
 | OTA loop phase margin | extracted | 93 deg | 91 deg, slow_cold | 95 deg | 95 deg, tt | 55 deg or more |
 | servo loop phase margin | extracted | 82 deg | 68 deg, fast_hot | 81 deg | 63 deg, slow_cold | 60 deg or more |
 | output buffer phase margin | schematic | 92 deg | 90 deg, slow_cold | 90 deg | 90 deg, tt | 55 deg or more |
