@@ -258,8 +258,6 @@ LEVELS_CONTROL = """.control
 set num_threads=1
 optran 1 1 1 0 0 0
 op
-""" + "\n".join(f'let level_{net} = v({node})\necho "level_{net} = $&level_{net}"'
-            for net, node in LEVELS.items()) + """
 set filetype=ascii
 write {raw}
 .endc"""
@@ -270,20 +268,21 @@ def channel_levels(setting, selected):
     """The core's terminal levels in the channel's own operating point, and its inner nodes' levels there."""
     lines = body(BENCHES / "ac.sp", setting.cells)
     raw = f"model_levels_{selected}.raw"
-    text, log = setting.run(f"model_levels_{selected}", "exg_channel operating point", selected, lines,
-                            LEVELS_CONTROL.format(raw=raw).splitlines(), outputs=[raw])
-    levels = {net: figure(text, f"level_{net}", log) for net in LEVELS}
+    setting.run(f"model_levels_{selected}", "exg_channel operating point", selected, lines,
+                LEVELS_CONTROL.format(raw=raw).splitlines(), outputs=[raw])
     plot = read_plot(setting.folder / raw, "operating point")
-    inner = {}
+    nodes = {}
     for name, vector in plot.vectors.items():
         node = name.lower()
         if node.startswith("v(") and node.endswith(")"):
-            node = node[2:-1]
-        if node.startswith(CORE_PREFIX):
-            inner[node[len(CORE_PREFIX):]] = float(np.real(vector[0]))
-    if not inner:
+            nodes[node[2:-1]] = float(np.real(vector[0]))
+    missing = [node for node in LEVELS.values() if node not in nodes]
+    if missing:
+        raise MeasurementError(f"{raw}: the channel's operating point has no node {missing[0]}")
+    levels = {net: nodes[node] for net, node in LEVELS.items()}
+    levels["inner"] = {node[len(CORE_PREFIX):]: value for node, value in nodes.items() if node.startswith(CORE_PREFIX)}
+    if not levels["inner"]:
         raise MeasurementError(f"{raw}: no node of the core in the channel's operating point")
-    levels["inner"] = inner
     return levels
 
 
