@@ -104,15 +104,8 @@ def beyond(layout, nplus, ties, distance):
     return nplus - ties.minkowski_sum(disc(layout, distance))
 
 
-def lu_b(layout, top, distance=LU_B_UM):
-    """N+ active outside the n-well that lies farther than distance from every substrate tie."""
-    nplus, ties = lu_b_areas(layout, top)
-    return beyond(layout, nplus, ties, distance)
-
-
-def lu_b_distance(layout, top):
+def lu_b_distance(layout, nplus, ties):
     """Largest distance from any N+ area outside a well to its nearest tie, rounded up to the step."""
-    nplus, ties = lu_b_areas(layout, top)
     if nplus.is_empty():
         return 0.0
     if ties.is_empty():
@@ -149,7 +142,9 @@ def wide_space(layout, top, layer, wider, space, run):
 
 def measure(path):
     layout, top = load(path)
-    figures = {"lu_b_um": lu_b_distance(layout, top), "lu_b_violations": lu_b(layout, top).count()}
+    nplus, ties = lu_b_areas(layout, top)
+    figures = {"lu_b_um": lu_b_distance(layout, nplus, ties),
+               "lu_b_violations": beyond(layout, nplus, ties, LU_B_UM).count()}
     for name, layer, wider, space, run in WIDE_RULES:
         figures[f"{name}_violations"] = len(wide_space(layout, top, layer, wider, space, run))
     figures["wide_space_violations"] = sum(figures[f"{rule[0]}_violations"] for rule in WIDE_RULES)
