@@ -23,6 +23,9 @@ import sys
 
 import klayout.db as db
 
+from gm import read_subcircuit
+from spice_raw import MeasurementError
+
 # SG13G2 GDS layers (layer, datatype)
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -154,30 +157,13 @@ def measure(path):
 def untied_nmos(path, cell, ground="VSS"):
     """NMOS devices of the cell in a SPICE netlist whose bulk is not the ground net."""
     try:
-        text = open(path).read()
+        subcircuit = read_subcircuit(open(path).read(), cell)
     except OSError as error:
         raise RuleError(f"can't read {path}: {error.strerror}")
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            cards.append(line)
-    inside, found, count = False, False, 0
-    for card in cards:
-        words = card.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = found = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside:
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) == 5 and positional[4].lower() in NMOS_MODELS:
-                count += positional[3].lower() != ground.lower()
-    if not found:
-        raise RuleError(f"{path} has no subcircuit {cell}")
-    return count
+    except MeasurementError as error:
+        raise RuleError(f"{path}: {error}")
+    return sum(device.nodes[3] != ground.lower() for device in subcircuit.devices.values()
+               if device.model in NMOS_MODELS and len(device.nodes) == 4)
 
 
 def main(argv=None):
