@@ -12,6 +12,9 @@ CROSSINGS := sim/crossings.toml
 # a subset by hand, as in make crossings BENCHES=tran CORNERS=sf_hot
 BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
 CORNERS ?=
+comma := ,
+# power-up cases: each corner asked for, or the three of sim/powerup.toml, in both ranges
+POWERUP_CASES = $(shell echo $$(( $(words $(or $(subst $(comma), ,$(CORNERS)),tt slow_cold fast_hot)) * 2 )))
 
 .PHONY: all netlist layout generated test tran signoff datasheet powerup crossings model-test record clean
 
@@ -70,10 +73,17 @@ datasheet: netlist layout $(VENV)/bin/pytest
 
 powerup: netlist layout
 	@mkdir -p build/powerup
-	@status=0; \
-	signoff sim sim/powerup.toml powerup --samples 0 -j 2 --at range=0,1 $(if $(CORNERS),--corner $(CORNERS)) \
-	  --out build/powerup/runs > build/powerup/summary.txt 2>&1 || status=1; \
-	cat build/powerup/summary.txt; exit $$status
+	@: > build/powerup/summary.txt; \
+	for method in gear trap; do \
+	  signoff sim sim/powerup.toml powerup --samples 0 -j 2 --at range=0,1 -D method=$$method \
+	    $(if $(CORNERS),--corner $(CORNERS)) --out build/powerup/$$method > build/powerup/$$method.txt 2>&1; \
+	  sed -n "s/^powerup /$$method /p" build/powerup/$$method.txt >> build/powerup/summary.txt; \
+	done; \
+	cat build/powerup/summary.txt; \
+	cases=$$(awk '{print $$2, $$3}' build/powerup/summary.txt | sort -u | wc -l); \
+	finished=$$(awk '$$4 ~ /^otao_/ {print $$2, $$3}' build/powerup/summary.txt | sort -u | wc -l); \
+	echo "$$finished of $$cases cases finished with one method or both"; \
+	test "$$cases" -eq $(POWERUP_CASES) && test "$$finished" -eq "$$cases"
 
 # a bench is run in both ranges when its deck reads the range parameter
 crossings: netlist layout

@@ -827,7 +827,16 @@ Noise row, attempts
       54 degrees.
 
    The servo's own amplifier is the largest single part now, and it falls
-   only with current, which the 1 nA servo budget bounds. At 70 C the noise
+   only with current, which the 1 nA servo budget bounds. A ``noise`` run at
+   tt in ECG on the schematic core, with its hints renamed to the
+   schematic's nets (2026-12-25), gave 70.9 uVrms: the servo 37.6, the pair
+   32.7, the aux 30.3, the correction 27.2, the followers 25.1 and the output
+   stage 15.6 uVrms, or flicker 53.0, servo 37.6, thermal 27.2 and junction
+   7.8 uVrms by kind. Of the servo's part, the amplifier's input pair gives
+   17.2 uVrms per device, its diode loads 13.8 and its cross-coupled loads
+   9.8 each, nearly all channel thermal noise, and the output sources 7.2
+   each. R_s gives 4.9 uVrms per device, near the plan's estimate for R_s
+   alone. At 70 C the noise
    is 725 to 756 uVrms, junction shot noise and flicker referred to the input
    through the 23 Hz high-pass.
 
@@ -870,6 +879,49 @@ Operating point, as found now
    slow_cold ECG one found no point. A hint still sits on every main node;
    pruning them one at a time still left 26 nodes that some corner needed,
    so the rule of a hint only where a second solution exists is not met.
+
+Operating point on the drawn core, attempts
+   Run on the ``ac`` deck of the extracted channel at its four corners in
+   both ranges, with the deck's tolerances and the hint file replaced, each
+   case on its own ngspice process (2026-12-25):
+
+   4. No hints at all. With the deck's gmin of 1e-20 and the sparse solver,
+      gmin stepping ends in NaN on every node, which KLU or a gmin of 1e-12
+      or 1e-15 avoid. With gmin at 1e-15 only fast_hot in EMG found both of
+      the deck's operating points. tt in ECG converged in some runs and
+      failed in others (the first ``op`` by source stepping, then the one
+      that ``ac`` runs failed), and slow_cold failed with every option tried:
+      KLU, gmin of 1e-12 to 1e-20, 200 gmin and source steps, itl1 of 5000
+      without the first plain iteration, abstol of 1e-12, vntol of 1 uV and
+      a 1 s transient op.
+   5. Hints only on the latch (X and Y of both sides) and on the nodes that
+      see only gates, MIM plates, reverse junctions and pseudo-resistors (AP,
+      AN, the pseudo-resistors' middle nodes, the servo's XP, XN, RMP, RMN,
+      CMN, CMR and RA to RD, and SERVOP and SERVON), 20 nodes against 73:
+      with gmin at 1e-15, tt, fast_hot and fast_hot_low converge in both
+      ranges, and slow_cold in neither (also with itl1 of 20000, with KLU,
+      or with 1000 gmin and source steps; reltol of 1e-2 converged in EMG
+      only). At slow_cold the set converges in
+      both ranges once the bias generator's nodes and either the OTA's or
+      both buffers' are added, but the sets between those converge in one
+      range and not the other (the bias nodes with VREF alone, or with the
+      reference buffer's nodes), so no smaller set can be trusted over the
+      mismatch samples.
+   6. A DC sweep of the temperature from 70 C down to 0 C, from the 20 hints
+      of attempt 5, converges at slow_cold in both ranges, each step by
+      Newton from the last. ngspice starts the next analysis's own operating
+      point afresh, and an ``op`` after the sweep failed as before. A deck
+      could carry the sweep's end into the values of its hints through
+      alterparam and reset, which keep a sample's mismatch under signoff;
+      that was not tried.
+
+   The converged points at slow_cold differ between runs by up to 60 mV on
+   SERVOP and 7 mV on AP, with OTAO within 0.2 mV of VREF in every
+   one: the servo's common-mode sensing nodes and the input wells sit behind
+   conductances of femtosiemens at 0 C, so that many levels meet the
+   solver's tolerances. In the solver's sense these nodes have a continuum
+   of solutions. Whether the figures depend on which one is found was not
+   run. The hint on every main node stays, and the row stays listed.
 
 ``make powerup CORNERS=slow_cold`` and ``make powerup CORNERS=fast_hot``
 gave the figures below. At fast_hot the run that starts in ECG stopped with
@@ -1040,11 +1092,23 @@ Routing of the inputs, attempts
       above. This is the drawing now; the taller channels took the box from
       115,967 to 136,740 um2.
 
-``make powerup`` on the drawn core as it is now: OTAO settles within 1 mV of
-VREF as below. At fast_hot in ECG the transient stops at the RANGE step
-(t = 20 s, "timestep too small" in the substrate junction of an AP well half,
-``xwells.xdwpa``), with a 1 us and with a 10 us edge alike; the run is listed
-in ``signoff/pending``.
+``make powerup`` on the drawn core runs every case twice, with gear and
+with trap integration, because each method stops at one RANGE step that the
+other passes: gear at fast_hot after the step from ECG, trap at slow_cold
+after the same step ("timestep too small" at t = 20 s, named on the
+substrate junction of an AP well half, ``xwells.xdwpa``). At fast_hot the
+failure comes while RANGE itself is between 0.14 and 0.25 V, before ECG or
+EMG has moved.
+On a copy of the fast_hot run, none of these let gear through the step: a
+1 us, 1 ms or 10 ms edge, the step at 20.5 s, a 1 ms largest step, reltol of
+1e-3, itl4 of 100, chgtol of 1e-18, maxord of 2, trtol of 1, IBIAS's line at
+10 pF, the core's extracted couplings deleted, or the EMG switches' source
+and drain swapped. With every isolbox replaced by a plain capacitor the
+trouble moved to the IBIAS node. The schematic core passes the same step
+with gear. The target fails only when a case finishes with neither method.
+OTAO settles within 1 mV of VREF as below (``make powerup``, 2026-12-25);
+where both methods finished, they agree within 1 ms at tt and fast_hot and
+within 0.08 s (0.6%) at slow_cold in EMG.
 
 .. list-table::
    :header-rows: 1
@@ -1052,21 +1116,31 @@ in ``signoff/pending``.
    * - Corner, start
      - after the VDD ramp
      - after RANGE flips
+     - method
    * - tt, ECG
      - 0.23 s
      - 0.19 s
+     - both
    * - tt, EMG
      - 0.09 s
      - 0.16 s
+     - both
    * - slow_cold, ECG
      - 2.7 s
      - 13.9 s
+     - gear
    * - slow_cold, EMG
      - 12.8 s
      - 10.7 s
+     - both
+   * - fast_hot, ECG
+     - 0.04 s
+     - 0.03 s
+     - trap
    * - fast_hot, EMG
      - 0.02 s
      - 0.01 s
+     - both
 
 ``make crossings BENCHES="tran servo ota_dc"`` with the drawn core: ``tran``
 runs on the extracted core at all eight crossings in both ranges. The 40 Hz

@@ -39,7 +39,7 @@ KINDS = {
 }
 # The extracted core is flat, its devices numbered (xcore.x0, xcore.x1, ...),
 # so that its noise is one group; the split by device group comes from a run
-# on the schematic (signoff sim ... noise --schematic).
+# on the schematic core, whose hints must name the schematic's nets.
 EXTRACTED = re.compile(r"^xcore\.x\d+$")
 EXTRACTED_GROUPS = {"core": ["xcore"], "bias": ["xbias"], "buffers": ["xbuf", "xref"]}
 SERVO = "xservo"

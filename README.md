@@ -69,7 +69,7 @@ The model has targets of its own: `make model-test` runs its self-checking testb
 
 Two further targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
 
-- `make powerup` runs the power-up and RANGE-step bench of `sim/powerup.toml` at tt, slow_cold and fast_hot in both ranges, and writes `build/powerup/summary.txt`.
+- `make powerup` runs the power-up and RANGE-step bench of `sim/powerup.toml` at tt, slow_cold and fast_hot in both ranges, once with gear and once with trap integration, because each stops at one RANGE step that the other passes, and writes `build/powerup/summary.txt`. It fails if a case finishes with neither.
 - `make crossings` runs every bench of `sim/crossings.toml` at its eight crossing corners without mismatch samples, and writes `build/crossings/summary.txt`. It fails if any run failed.
 
 ## Cells
@@ -103,7 +103,7 @@ Each bench is a plain ngspice deck in `benches/`, except `gm`, `model` and `kit_
 | Bench | Measures | CPU time |
 |---|---|---|
 | `ac` | band maximum from 0.1 Hz, f_H, f_L | 3.6 s |
-| `noise` | input noise, its split into flicker, junction, thermal, gate and servo noise, and each device group's share (on the extracted core the core is one group; the split by group needs `--schematic`) | 5.1 s |
+| `noise` | input noise, its split into flicker, junction, thermal, gate and servo noise, and each device group's share (on the extracted core the core is one group; the split by group comes from a run on the schematic core, which `--schematic` alone does not give, because the hint file names the extracted core's nets and ngspice stops on a hint for a net that does not exist) | 5.1 s |
 | `loop` | OTA loop gain by a loop break at FB | 5.2 s |
 | `loop_servo` | servo loop gain, broken at the servo's OTAO input | 3.8 s |
 | `loop_buffer` | output buffer loop into the ADC load, its closed-loop time constant and supply current | 1.3 s |
