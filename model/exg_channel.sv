@@ -289,9 +289,9 @@ module exg_channel #(
           && G_P > 0.0 && G_J >= 0.0 && TAU_S > 0.0 && K_S_ECG > 0.0 && K_S_EMG > 0.0 && F_SERVO > 0.0 && Q_SERVO > 0.0
           && DT > 0.0))
       $fatal(1, "%m: a capacitance, conductance, gain or time parameter is not positive");
-    $display("%m: A0 %.2f (%.2f dB), f_H %.1f Hz ECG and %.1f Hz EMG (sum estimate %.1f and %.1f Hz), f_L %.3f Hz (servo unity %.3f Hz, estimate %.3f Hz, input corner %.3f Hz)",
+    $display("%m: A0 %.2f (%.2f dB), f_H %.6g Hz ECG and %.6g Hz EMG (sum estimate %.6g and %.6g Hz), f_L %.6g Hz ECG and %.6g Hz EMG (servo unity %.3f Hz, estimate %.3f Hz, input corner %.3f Hz, in ECG)",
              A0, 20.0 * $log10(A0), fh_hz(1'b0), fh_hz(1'b1), fh_sum_hz(1'b0), fh_sum_hz(1'b1),
-             fl_hz(1'b0), servo_unity_hz(1'b0), fl_estimate_hz(1'b0), input_corner_hz());
+             fl_hz(1'b0), fl_hz(1'b1), servo_unity_hz(1'b0), fl_estimate_hz(1'b0), input_corner_hz());
 
     in_decay[0] = decay(TAU_FAST_ECG, DT);
     in_decay[1] = decay(TAU_FAST_EMG, DT);

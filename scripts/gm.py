@@ -281,15 +281,19 @@ INPUT_PAIR = ("XM1", "XM2", "XM3", "XM4")
 FOLLOWED = {"XM1": "y2", "XM2": "y1", "XM3": "x1", "XM4": "x2"}
 
 
+def range_told(text):
+    levels = {"0": 0, "0.0": 0, "1": 1, "1.0": 1}
+    if text is None or text.strip() not in levels:
+        raise MeasurementError(f"SIGNOFF_RANGE = '{text}' is not 0 or 1")
+    return levels[text.strip()]
+
+
 def environment():
     told = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("range", "header", "netlist", "dir", "corner", "vdd", "temp")}
     for key in ("range", "header", "netlist"):
         if not told[key]:
             raise MeasurementError(f"SIGNOFF_{key.upper()} is not set")
-    levels = {"0": 0, "0.0": 0, "1": 1, "1.0": 1}
-    if told["range"].strip() not in levels:
-        raise MeasurementError(f"SIGNOFF_RANGE = {told['range']} is not 0 or 1")
-    told["range"] = levels[told["range"].strip()]
+    told["range"] = range_told(told["range"])
     told["dir"] = Path(told["dir"] or ".").resolve()
     told["corner"] = told["corner"] or "unnamed corner"
     if told["temp"]:

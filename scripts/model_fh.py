@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,16 +9,15 @@ from pathlib import Path
 import numpy as np
 
 import model_params
+from gm import range_told
 from model_params import BENCHES, ROOT, body, figure, positive
 from spice_raw import MeasurementError
 
 MODEL = ROOT / "model" / "exg_channel.sv"
 SWEEP = ROOT / "model" / "tb_sweep.sv"
 
-# the channel bench takes its edge 3 dB below the band maximum, and so does the
-# model's sweep; the cascade's own edge is its half-power point
+# the channel bench takes its edge 3 dB below the band maximum, and so does the model's sweep
 DROP_DB = 3.0
-HALF_POWER_DB = 10 * math.log10(2)
 AMPLITUDE = 1e-3
 CYCLES = 5
 SAMPLES_PER_CYCLE = 32
@@ -27,53 +27,25 @@ EXTENSIONS = 6
 VVP_TIMEOUT = 600
 
 
-# the model's equations
+# the model's own edges, from the line it prints at the start of every run
 
-def time_constants(values, selected):
-    """The core's two poles, from its nodal equations with the electrode resistance, and the buffer's."""
-    tag = ("ECG", "EMG")[selected]
-    gm = values[f"GM_{tag}"]
-    cl = values[f"CL_{tag}"]
-    cin, cf, cp = values["CIN"], values["CF"], values["CP"]
-    total = cin + cf + cp
-    tau_in = values["R_EL"] * cin
-    tau_c = (cl * total + cf * (cin + cp)) / (gm * cf)
-    tau_x = (cl * (cf + cp) + cf * cp) / (gm * cf)
-    first, second = tau_in + tau_c, tau_in * tau_x
-    root = math.sqrt(first ** 2 - 4 * second)
-    tau_buf = values["C_BUF"] / values[f"GM_BUF_{tag}"] + values["R_ISO"] * values["C_BUF"]
-    return (first + root) / 2, (first - root) / 2, tau_buf
+NUMBER = r"([-+0-9.eE]+|nan|inf)"
+SUMMARY = re.compile(rf"f_H {NUMBER} Hz ECG and {NUMBER} Hz EMG \(sum estimate {NUMBER} and {NUMBER} Hz\), "
+                     rf"f_L {NUMBER} Hz ECG and {NUMBER} Hz EMG")
 
 
-def edge_of_sum(constants):
-    return 1 / (2 * math.pi * sum(constants))
-
-
-def cascade_db(frequency, constants):
-    omega = 2 * math.pi * frequency
-    return -10 * sum(math.log10(1 + (omega * tau) ** 2) for tau in constants)
-
-
-def edge_of_cascade(constants, drop_db=HALF_POWER_DB, steps=200):
-    """Frequency where a cascade of first-order sections is drop_db down, by bisection."""
-    if not constants or any(not tau > 0 for tau in constants):
-        raise MeasurementError("every time constant of the cascade must be positive")
-    low, high = 0.0, 1 / (2 * math.pi * max(constants)) * 10 ** (drop_db / 20)
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if cascade_db(middle, constants) > -drop_db:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def lower_edge(values, selected):
-    total = values["CIN"] + values["CF"] + values["CP"]
-    gain = values[("K_S_ECG", "K_S_EMG")[selected]]
-    servo = gain * total / (2 * math.pi * values["CF"] * values["TAU_S"])
-    inputs = (values["G_J"] + values["G_P"]) / (2 * math.pi * total)
-    return max(servo, inputs)
+def model_summary(text, source):
+    """The model's cascade edge, sum-of-time-constants edge and lower edge, each as (ECG, EMG)."""
+    found = [match for match in (SUMMARY.search(line) for line in text.splitlines()) if match]
+    if len(found) != 1:
+        raise MeasurementError(f"{source}: expected one line with the model's edges, found {len(found)}")
+    try:
+        values = [float(word) for word in found[0].groups()]
+    except ValueError:
+        raise MeasurementError(f"{source}: garbled edges '{found[0].group(0)[:80]}'") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"{source}: an edge of the model is not positive")
+    return {"fh": tuple(values[0:2]), "fh_sum": tuple(values[2:4]), "fl": tuple(values[4:6])}
 
 
 # amplitudes
@@ -172,10 +144,7 @@ def failure(text):
     return None
 
 
-def model_amplitude(image, frequency, settle, selected, supply, index):
-    window = CYCLES / frequency
-    count = CYCLES * SAMPLES_PER_CYCLE
-    log = image.parent / f"model_sweep_{index:02d}.log"
+def run_model(image, log, frequency, settle, window, count, selected, supply):
     arguments = ["vvp", "-n", str(image), f"+frequency={frequency:.9g}", f"+amplitude={AMPLITUDE:g}",
                  f"+settle={settle:.9g}", f"+window={window:.9g}", f"+samples={count}", f"+vdd={supply}",
                  f"+range={selected}"]
@@ -189,23 +158,32 @@ def model_amplitude(image, frequency, settle, selected, supply, index):
     if done.returncode or failed:
         reason = failed or f"exit code {done.returncode}"
         raise MeasurementError(f"vvp failed at {frequency:.4g} Hz ({reason}), see {log}")
-    times, values = samples_of(done.stdout, log)
+    return done.stdout
+
+
+def model_amplitude(image, frequency, settle, selected, supply, index):
+    window = CYCLES / frequency
+    count = CYCLES * SAMPLES_PER_CYCLE
+    log = image.parent / f"model_sweep_{index:02d}.log"
+    text = run_model(image, log, frequency, settle, window, count, selected, supply)
+    times, values = samples_of(text, log)
     if len(times) != count:
         raise MeasurementError(f"{log}: {len(times)} samples, expected {count}")
     return sine_amplitude(times, values, frequency) / AMPLITUDE
 
 
-def model_edge(folder, values, selected, supply):
-    constants = time_constants(values, selected)
-    guess = edge_of_cascade(constants)
-    corner = lower_edge(values, selected)
+def model_edge(folder, selected, supply):
     image = compile_model(folder)
+    log = folder / "model_summary.log"
+    summary = model_summary(run_model(image, log, 1e3, 0, 8e-3, 8, selected, supply), log)
+    guess, corner = summary["fh"][selected], summary["fl"][selected]
+    tau_sum = 1 / (2 * math.pi * summary["fh_sum"][selected])
     measured = {}
 
     def measure(frequency):
         # the upper poles settle within a few time constants; the high-pass start
         # is left to decay until it is 10% of the signal, the fit's drift takes the rest
-        settle = max(3 / frequency, 8 * sum(constants))
+        settle = max(3 / frequency, 8 * tau_sum)
         start = 2 * corner / frequency * 10
         if start > 1:
             settle += math.log(start) / (2 * math.pi * corner)
@@ -224,7 +202,7 @@ def model_edge(folder, values, selected, supply):
     (folder / "model_sweep.txt").write_text(
         "# generated by scripts/model_fh.py: frequency (Hz) and gain of the model (V/V)\n"
         + "".join(f"{frequency:.6g} {gain:.6g}\n" for frequency, gain in zip(frequencies, amplitudes)))
-    return upper_edge(frequencies, amplitudes), constants
+    return upper_edge(frequencies, amplitudes), summary
 
 
 # the extracted channel
@@ -235,24 +213,16 @@ def transistor_edge(setting, selected):
     return positive(figure(text, "fh_hz", log), "the channel's upper edge")
 
 
-def selected_range():
-    told = os.environ.get("SIGNOFF_RANGE", "").strip()
-    levels = {"0": 0, "0.0": 0, "1": 1, "1.0": 1}
-    if told not in levels:
-        raise MeasurementError(f"SIGNOFF_RANGE = '{told}' is not 0 or 1")
-    return levels[told]
-
-
 def main():
     try:
-        selected = selected_range()
+        selected = range_told(os.environ.get("SIGNOFF_RANGE"))
         supply = os.environ.get("SIGNOFF_VDD", "").strip()
         if not supply:
             raise MeasurementError("SIGNOFF_VDD is not set")
         setting = model_params.setting_from_environment()
         values, _ = model_params.measure(setting)
         model_params.write_parameters(values, setting.folder, f"measured at {setting.corner}")
-        fh_model, constants = model_edge(setting.folder, values, selected, supply)
+        fh_model, summary = model_edge(setting.folder, selected, supply)
         fh = transistor_edge(setting, selected)
     except (MeasurementError, OSError) as error:
         print(f"model_fh: {error}", file=sys.stderr)
@@ -260,8 +230,8 @@ def main():
     figures = {
         "fh_model_hz": fh_model,
         "fh_hz": fh,
-        "fh_sum_hz": edge_of_sum(constants),
-        "fh_cascade_hz": edge_of_cascade(constants),
+        "fh_sum_hz": summary["fh_sum"][selected],
+        "fh_cascade_hz": summary["fh"][selected],
         "fh_error_pct": 100 * abs(fh_model - fh) / fh,
     }
     for name, value in figures.items():

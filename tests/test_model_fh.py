@@ -33,9 +33,10 @@ def test_single_pole():
 
 
 def test_two_pole_cascade():
-    constants = (1 / (2 * math.pi * 500), 1 / (2 * math.pi * 800))
     gains = 50 * pole(SWEEP, 500) * pole(SWEEP, 800)
-    expected = model_fh.edge_of_cascade(constants, drop_db=3.0)
+    # 3 dB down where (1 + x^2 / 500^2)(1 + x^2 / 800^2) = 10^0.3, solved for x^2
+    a, b = 1 / 500 ** 2, 1 / 800 ** 2
+    expected = math.sqrt((-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b * (10 ** 0.3 - 1))) / (2 * a * b))
     assert 385 < expected < 395
     assert_only(model_fh.upper_edge(SWEEP, gains), expected)
 
@@ -52,37 +53,6 @@ def test_band_pass_gives_the_upper_edge_in_either_order():
     assert_only(forward, inside.max())
     assert forward != pytest.approx(inside.min(), rel=0.5)
     assert model_fh.upper_edge(sweep[::-1], band(sweep)[::-1]) == pytest.approx(forward)
-
-
-def test_edge_of_cascade_by_hand():
-    tau = 1 / (2 * math.pi * 1000)
-    assert model_fh.edge_of_cascade([tau]) == pytest.approx(1000, rel=1e-9)
-    assert model_fh.edge_of_cascade([tau, tau]) == pytest.approx(1000 * math.sqrt(math.sqrt(2) - 1), rel=1e-9)
-    assert model_fh.edge_of_cascade([tau], drop_db=3.0) == pytest.approx(1000 * math.sqrt(10 ** 0.3 - 1), rel=1e-9)
-    fast, slow = 1 / (2 * math.pi * 5000), 1 / (2 * math.pi * 300)
-    assert model_fh.edge_of_cascade([fast, slow]) == pytest.approx(model_fh.edge_of_cascade([slow, fast]))
-
-
-def test_edge_of_sum():
-    assert model_fh.edge_of_sum([1 / (2 * math.pi * 200), 1 / (2 * math.pi * 200)]) == pytest.approx(100)
-
-
-def test_time_constants():
-    values = {"GM_ECG": 500e-9, "GM_EMG": 5e-6, "GM_BUF_ECG": 8e-9, "GM_BUF_EMG": 400e-9, "R_EL": 1e6,
-              "CIN": 20e-12, "CF": 0.4e-12, "CP": 0.6e-12, "CL_ECG": 3e-12, "CL_EMG": 2e-12, "C_BUF": 2e-12,
-              "R_ISO": 20e3}
-    slow, fast, tau_buf = model_fh.time_constants(values, 0)
-    # 1 + s (tau_in + tau_c) + s^2 tau_in tau_x, typed out from the nodal equations
-    tau_in = 20e-6
-    tau_c = (3e-12 * 21e-12 + 0.4e-12 * 20.6e-12) / (500e-9 * 0.4e-12)
-    tau_x = (3e-12 * 1e-12 + 0.4e-12 * 0.6e-12) / (500e-9 * 0.4e-12)
-    assert slow + fast == pytest.approx(tau_in + tau_c)
-    assert slow * fast == pytest.approx(tau_in * tau_x)
-    assert slow > fast
-    assert tau_buf == pytest.approx(2e-12 / 8e-9 + 20e3 * 2e-12)
-    slow_emg, fast_emg, _ = model_fh.time_constants(values, 1)
-    tau_c_emg = (2e-12 * 21e-12 + 0.4e-12 * 20.6e-12) / (5e-6 * 0.4e-12)
-    assert slow_emg + fast_emg == pytest.approx(tau_in + tau_c_emg)
 
 
 @pytest.mark.parametrize("spoil", ["no fall", "nan", "empty", "zero", "repeat"])
@@ -148,3 +118,26 @@ def test_vvp_failures_found():
     assert model_fh.failure("tb_sweep.dut: A0 47.38\nsample 1 2\n") is None
     assert model_fh.failure("FATAL: model/tb_sweep.sv:42: no +amplitude\n").startswith("FATAL")
     assert model_fh.failure("sample 1 2\nERROR: model/exg_channel.sv:9: bad\n").startswith("ERROR")
+
+
+# the model's own edges
+
+SUMMARY = ("tb_sweep.dut: A0 50.00 (33.98 dB), f_H 201.5 Hz ECG and 3595 Hz EMG (sum estimate 180.2 and "
+           "3120 Hz), f_L 0.5213 Hz ECG and 0.4987 Hz EMG (servo unity 0.530 Hz, estimate 0.520 Hz, "
+           "input corner 0.150 Hz, in ECG)\n")
+
+
+def test_model_summary_in_range_order():
+    summary = model_fh.model_summary("VCD info\n" + SUMMARY + "sample 1 2\n", "case")
+    assert summary["fh"] == (201.5, 3595)
+    assert summary["fh_sum"] == (180.2, 3120)
+    assert summary["fl"] == (0.5213, 0.4987)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "twice", "garbled", "zero", "nan"])
+def test_model_summary_refuses_bad_output(spoil):
+    text = {"missing": "sample 1 2\n", "twice": SUMMARY + SUMMARY,
+            "garbled": SUMMARY.replace("3595", "35.9.5"), "zero": SUMMARY.replace("0.4987", "0"),
+            "nan": SUMMARY.replace("201.5", "nan")}[spoil]
+    with pytest.raises(MeasurementError):
+        model_fh.model_summary(text, "case")
