@@ -836,9 +836,30 @@ Noise row, attempts
    17.2 uVrms per device, its diode loads 13.8 and its cross-coupled loads
    9.8 each, nearly all channel thermal noise, and the output sources 7.2
    each. R_s gives 4.9 uVrms per device, near the plan's estimate for R_s
-   alone. At 70 C the noise
-   is 725 to 756 uVrms, junction shot noise and flicker referred to the input
-   through the 23 Hz high-pass.
+   alone. Of the 27.2 uVrms of thermal noise outside the servo, the
+   correction stage's pair gives 11.2 and its mirror diodes 7.9 uVrms per
+   device. The largest flicker sources are the aux diodes M5B and M6B
+   (18.5 uVrms each), M1 and M2 (15.8), M3 and M4 (14.2), the followers'
+   NBF sinks (11.5), the output mirror MP1 and MP2 (9.6) and the correction
+   mirror diodes (9.4).
+
+   At 70 C the noise is 725 to 756 uVrms, junction shot noise and flicker
+   referred to the input through the 23 Hz high-pass.
+
+Noise row at tt, analysis
+   An estimate from that split, with flicker taken to fall as 1/sqrt(WL) at
+   fixed current, bounds what sizing alone can give. Sixteen times the area
+   on every device outside the input wells cuts their flicker from 34.2 to
+   about 8.5 uVrms. Four times the length of M1 to M6, at the widths that
+   the well budget allows, cuts the wells' flicker from 41.0 to about
+   20.5 uVrms, but raises the Vsg of M1 and M3, which the slow_cold window,
+   already missed, cannot absorb (aux chain, attempts). The servo (37.6 uVrms) and the correction stage's
+   thermal noise (19.4) fall only with current, which the servo's 1 nA and
+   the channel's 60 nW bound. With the servo, thermal and junction noise as
+   measured, the sum is about 52 uVrms, more than twice the 20 uVrms limit,
+   so the noise row at tt needs a change of architecture (a servo and
+   correction path with less noise gain into the aux nodes, or chopping),
+   not sizing. The estimate was not simulated.
 
 Operating point without hints, attempts
    With hints on every main node, typed out from the end of a settled
