@@ -1,12 +1,15 @@
 pseudo-resistor resistance
-* the element carries femtoamperes: keep the junction shunt well below it, and give
-* the operating point more iterations, because gmin stepping fails at the cold corner
-.options gmin=1e-15 itl1=500
+* the element carries femtoamperes at 0 C, and 50 mV across it drives about 0.03 fA, so the
+* junction shunt and the current tolerance sit far below that; the sparse solver's Newton
+* stalls there, KLU's converges
+.options gmin=1e-20 itl1=500 abstol=1e-18 klu
 
 vb b 0 {vdd/2}
 va a_ref 0 dc {vdd/2} ac 1
 vstep a a_ref dc 0
 x1 a b 0 pseudo_res
+* the middle node between two femtosiemens channels, near its level in every step
+.nodeset v(x1.mid)={vdd/2}
 
 .control
 set num_threads=1

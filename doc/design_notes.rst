@@ -944,6 +944,21 @@ Operating point on the drawn core, attempts
    of solutions. Whether the figures depend on which one is found was not
    run. The hint on every main node stays, and the row stays listed.
 
+Pseudo-resistor bench at slow_cold
+   ``pseudo_res`` found its first operating point at slow_cold only by
+   ngspice's transient fallback, which signoff notes, and its figures there
+   came from the solver's junction shunt: with gmin at 1e-15 S it printed
+   296 Tohm, and 298 Tohm again with a hint on the middle node, while gmin at
+   1e-18 or 1e-20 gives 1472 Tohm; the resistance at 50 mV was -488 Tohm.
+   The bench now takes gmin at 1e-20, abstol at 1e-18 (50 mV across the
+   element drives about 0.03 fA at 0 C), KLU, whose Newton converges where
+   the sparse solver's stalls, and a hint at half supply on the middle node,
+   without which the -50 mV step at tt fell back to the transient as well.
+   Every corner now converges by Newton, with true gmin stepping for that
+   step at tt: 1451 Tohm at slow_cold (1213 Tohm at 50 mV), 157 Tohm at tt
+   and 3.30 Tohm at fast_hot and fast_hot_low, the last three as before
+   (``signoff sim signoff/exg_channel.toml pseudo_res``, 2026-12-25).
+
 ``make powerup CORNERS=slow_cold`` and ``make powerup CORNERS=fast_hot``
 gave the figures below. At fast_hot the run that starts in ECG stopped with
 "timestep too small" on the RANGE node at the 20 s step, so it has no figures.
