@@ -174,6 +174,7 @@ def model_amplitude(image, frequency, settle, selected, supply, index):
 
 def model_edge(folder, selected, supply):
     image = compile_model(folder)
+    # a short run, only for the line with the model's edges, which it prints first
     log = folder / "model_summary.log"
     summary = model_summary(run_model(image, log, 1e3, 0, 8e-3, 8, selected, supply), log)
     guess, corner = summary["fh"][selected], summary["fl"][selected]
