@@ -88,6 +88,18 @@ Reference buffer mirror
    The follower's NMOS mirror is 0.15/200 um, because wider lv NMOS show an
    Early voltage near 1 V in weak inversion.
 
+Reference buffer at 70 C
+   ``vref_buf`` keeps the plan's bulk-driven pair with its gates on PBF, and
+   at 70 C its wells sit far below its tail. In ``followers`` at fast_hot
+   (2026-12-25), with MID held at 0.275, 0.35 and 0.425 V, the tail node is at
+   0.567, 0.587 and 0.604 V, so the input well is 0.29 to 0.18 V forward
+   biased, and the gain is 0.932, 0.983 and 0.999 (row follower_ref, 5.2%).
+   Three gate connections were tried on a scratch copy of the netlist, at
+   every corner: gates on their own wells, as in ``out_buf``, broke the loop
+   at fast_hot (gain 0.003 to 0.65) and gave 7 to 10% at tt; gates on VSS
+   gave gains below 0.1 everywhere; gates on MID or N3 carry the bench's test
+   signal, so those runs say nothing. The row stays open.
+
 DC servo
 --------
 
