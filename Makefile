@@ -13,8 +13,8 @@ CROSSINGS := sim/crossings.toml
 BENCHES ?= $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CROSSINGS))
 CORNERS ?=
 comma := ,
-# power-up cases: each corner asked for, or the three of sim/powerup.toml, in both ranges
-POWERUP_CASES = $(shell echo $$(( $(words $(or $(subst $(comma), ,$(CORNERS)),tt slow_cold fast_hot)) * 2 )))
+# power-up corners: those asked for, or every corner of sim/powerup.toml; each runs in both ranges
+POWERUP_CORNERS = $(or $(subst $(comma), ,$(CORNERS)),$(shell $(PYTHON) -c 'import sys, tomllib; print(*(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' sim/powerup.toml))
 
 .PHONY: all netlist layout generated test tran signoff datasheet powerup crossings model-test record clean
 
@@ -83,7 +83,7 @@ powerup: netlist layout
 	cases=$$(awk '{print $$2, $$3}' build/powerup/summary.txt | sort -u | wc -l); \
 	finished=$$(awk '$$4 ~ /^otao_/ {print $$2, $$3}' build/powerup/summary.txt | sort -u | wc -l); \
 	echo "$$finished of $$cases cases finished with one method or both"; \
-	test "$$cases" -eq $(POWERUP_CASES) && test "$$finished" -eq "$$cases"
+	test "$$cases" -eq $(words $(POWERUP_CORNERS) $(POWERUP_CORNERS)) && test "$$finished" -eq "$$cases"
 
 # a bench is run in both ranges when its deck reads the range parameter
 crossings: netlist layout
