@@ -83,6 +83,8 @@ Output buffer tail at 70 C
    at 10 Hz is back to 0.98, and OUTA sits 38 mV below IN there (22 mV with
    the former 2 nA tail). The fix relies on the PMOS leaking as much as the
    NMOS, which the ff corner gives and a fast-N/slow-P corner would not.
+   The tail, ML and the mirror were resized later (ECG edge at the
+   crossings, attempts).
 
 Reference buffer mirror
    The follower's NMOS mirror is 0.15/200 um, because wider lv NMOS show an
@@ -794,13 +796,79 @@ Upper edge with Cin at 20 pF
    ECG time constant without touching EMG, and is the lever being sized.
 
 Upper edge, as sized now
-   The output buffer's ECG tail is now 0.4 nA (tau_buf 242 us at tt) and its
-   EMG tail 19 nA (5.5 us), which adds to the ECG time constant alone. An off
-   PMOS keeps the buffer's tail above the NMOS mirror's own leakage at 70 C;
-   at 16/2 um it doubled the tail there and put the ECG edge at 457 Hz at
-   fast_hot, and at 8/2 um with CL at 16 units the ECG edge is 343 Hz at tt,
-   311 Hz at slow_cold and 383 to 396 Hz at 70 C, while the EMG edge is
-   3012 Hz at tt and 2162 Hz at fast_hot_low (``ac``).
+   The output buffer's ECG tail is four PMOS of 2/1.75 um in series on PBR,
+   0.29 nA at tt, beside a 2.5/2 um PMOS held off, which adds about 0.12 nA
+   at ff and 70 C; its EMG tail is 18 nA (``loop_buffer``). The buffer's pole
+   into the ADC's 2 pF adds to the ECG time constant alone. With CL at 16
+   units the ECG edge is 288 Hz at tt, 274 Hz at slow_cold and 309 to 320 Hz
+   at 70 C, and the EMG edge 4038 Hz at tt and 2432 Hz at fast_hot_low
+   (``signoff run signoff/exg_channel.toml``, 2026-12-26, extracted core). At
+   the crossings of ``signoff/exg_edges.toml`` the ECG edge runs from 157 Hz
+   at ss, 0.7 V, 70 C with the high MIM corner to 386 Hz at ff, 0.7 V, 70 C
+   with the low one, and the EMG edge is 2421 Hz or more except at ss and
+   70 C, where the servo's high-pass peaks (``signoff run
+   signoff/exg_edges.toml``, 2026-12-26).
+
+ECG edge at the crossings, attempts
+   The ECG edge is the OTA loop's pole in cascade with the output buffer's
+   ECG pole, both weak-inversion transconductances over MIM capacitors. At
+   the crossings of ``signoff/exg_edges.toml`` the drawing of 2026-12-25 put
+   the ECG edge at 465 Hz at ff, 0.7 V, 0 C with the low MIM corner and at
+   171 Hz at ss, 0.7 V, 70 C with the high one (``signoff run
+   signoff/exg_edges.toml``), a spread of 2.72 against the row's 2.67. The
+   MIM corners (1.22) and 1/UT over 0 C to 70 C (1.26) are the floor of that
+   spread. Three things widened it:
+
+   - The buffer's ECG tail was one 0.7/2 um PMOS mirrored from the 2/2 um
+     PBR diode. A narrow device's threshold depends on its width, and
+     differently at ss and ff: a 0.35 um tail carried 0.144 nA at ss, 0 C
+     and 0.340 nA at ff, 0 C, 2.4 times, where the PBR unit moves 1.25 times.
+   - The 8/2 um off PMOS beside that tail doubled it at ff and 70 C (0.845
+     against 0.41 nA), which put the edge at 436 to 452 Hz there with the
+     low MIM corner.
+   - At ss and 70 C the servo's high-pass peaks near 15 Hz, 1.4 dB above the
+     flat band in ECG at 0.55 V. The edge taken 3 dB below that peak lies
+     where the response is 1.6 dB below its flat part, at 177 Hz, against
+     206 Hz 3 dB below the 40 Hz gain. The peak is the servo's and is left
+     as it is here.
+
+   Each attempt was run with ``ac`` through ``signoff sim`` on scratch copies
+   of the channel, at the crossings and the four corners:
+
+   1. Eight more CL units switched to VSS in ECG alone, with the buffer's
+      tail four times wider so that its pole leaves the ECG edge: 407 Hz at
+      ff, 0.7 V, 0 C against 156 Hz at ss, 0.55 V, 70 C, the same spread,
+      because the OTA's own edge spreads as much. The lv switch also leaked
+      enough at ff and 70 C to take the EMG edge to 2213 Hz. Not kept.
+   2. The single tail device narrower, 0.5 and 0.6 um: the spread grew, to
+      433 against 162 Hz at 0.5 um, through the width dependence above. Not
+      kept.
+   3. The bias currents held at their tt value by scaling IBIAS at each
+      corner, to see what exact mirrors would give: 430 against 182 Hz. The
+      unit currents run from 0.87 nA at slow_cold to 1.40 nA at fast_hot
+      (``bias``). At ff and 70 C the NBF diode of ``bias_gen`` sits at 12 mV,
+      in triode, and a lv NMOS of L = 8 um in weak inversion carries 17% more
+      at 450 mV of drain voltage than at 150 mV (11% at 32 um), while the
+      reference and its copies sit at drain voltages that move apart over
+      the corners (0.44 against 0.14 V at slow_cold, 0.14 against 0.49 V at
+      fast_hot). Matching them needs more than 0.55 V leaves. Not built.
+   4. A share of the buffer's tail from junction leakage, which rises
+      steeply with temperature and would lift the edge at ss and 70 C alone:
+      the diffusions of a 100/0.13 um PMOS with source and drain joined leak
+      52 pA at ss and 119 pA at ff at 70 C, and the kit's dpantenna diode
+      only femtoamperes, so no such current is flat over process. Not built.
+
+   Taken: the ECG tail is four PMOS of the PBR diode's 2 um width in series,
+   whose current follows the PBR unit, the off PMOS is 2.5/2 um instead of
+   8/2 um, and the mirror loads M3 and M4 are 0.45/32 um instead of
+   0.3/16 um. At 0.3/32 um the loads cut their off current at ff and 70 C
+   from 0.51 to 0.31 nA, but raised the diode so far that ``followers`` gave
+   3.3% in EMG at sf and 70 C (``make crossings``); 0.45/32 um leaks 0.33 nA
+   and gives 1.4% there. The lower ECG edge at 70 C narrows the band between
+   the servo's high-pass and the upper edge, and the buffer keeps a little
+   less gain there (0.960 against 0.971 at fast_hot, ``loop_buffer``), so the
+   ECG band maximum at 70 C fell from 32.51 to 32.38 dB at fast_hot and from
+   32.25 to 32.11 dB at fast_hot_low. The figures are in the section above.
 
 Binding rows at 70 C, attempts
    The gain and function rows miss only at fast_hot and fast_hot_low, and
@@ -1202,14 +1270,24 @@ in ECG, the tail 2.68 UT at fs_cold in EMG, Vsd(M5) 1.73 to 1.98 UT in ECG at
 sf_hot and fast_hot_low_swapped, X below its window at seven crossings and
 the wells' forward bias above 3 UT at most.
 
+``make crossings BENCHES="ac followers tran"`` after the buffer's ECG tail
+was rebuilt (ECG edge at the crossings, above) left ``tran`` within 0.05 dB
+of the figures above: 32.96 dB at fast_cold_low in ECG, 30.79 and 30.54 dB
+at fast_hot_low_swapped. Both followers hold their gain within 1.9% at every
+crossing. ``ac`` gives an ECG edge of 219 to 372 Hz and an EMG edge of
+2193 Hz or more, except at slow_hot_high. There, at ss, 0.7 V and 70 C, the
+servo's high-pass peaks, the band maximum is 35.2 dB in ECG and 36.0 dB in
+EMG, the ECG edge 171 Hz and the EMG edge taken 3 dB below that maximum
+1401 Hz. The same peak sets the EMG misses of ``signoff/exg_edges.toml`` at
+ss and 70 C.
+
 
 Planted circuit faults
 ----------------------
 
 Two slips a designer could make are planted by ``signoff run`` in a copy of
 the project, each a patch in ``tests/faults/``. Both were found by
-``signoff run signoff/exg_channel.toml --only faults`` on 2026-12-25, on the
-extracted core.
+``signoff run signoff/exg_channel.toml`` on 2026-12-26, on the extracted core.
 
 ``aux_outputs_crossed.patch`` crosses the aux amplifier's outputs to the wrong
 input gates (VG1 to M4, VG2 to M3) in the schematic of ``epfp_ota`` and, as a
@@ -1218,17 +1296,22 @@ LVS still matches. The plan expected Gm to fall to about n/(n-1) gmb and
 fh_ecg to fail at every corner. Measured on the patched copy, the core's Gm
 falls only to 248 nS from 542 nS in ECG and to 2595 nS from 5524 nS in EMG
 (``signoff sim signoff/exg_core.toml core_gm --corner tt``), because the aux
-loop still follows the input through the cross-coupled followers. At tt the
-ECG edge falls to 205 Hz, still inside its row, and the midband gain to
-32.18 dB. The fault is caught by fh_ecg at 70 C, where the gain collapses to
-27.5 dB and the edge, taken 3 dB below that lower band gain, lies at 422 Hz at
-fast_hot and 415 Hz at fast_hot_low. It also misses gain and fh_emg
-(1353 Hz at tt).
+loop still follows the input through the cross-coupled followers. The fault
+is caught by fh_emg, which falls to 1352 Hz at tt (2026 to 2115 Hz at the
+other corners). With the output buffer's ECG tail rebuilt (ECG edge at the
+crossings, attempts) the ECG edge stays inside its row under the fault: the
+first sizing of that tail (four 2/2 um devices, 0.3/16 um loads, an 8/2 um
+off PMOS) gave 187 Hz at tt and 340 Hz at fast_hot, where the drawing of
+2026-12-25 gave 422 Hz at fast_hot, and the midband gain fell to 32.16 dB at
+tt in ECG. The gain row cannot catch it, because that row already misses at
+70 C.
 
 ``emg_step_four_units.patch`` builds the EMG step of ``bias_gen`` with four
 extra mirror units instead of nine, so the range lines step by 5.03 instead
 of ten (``bias`` bench at tt on the patched copy). It is caught by fh_emg,
-which falls to 2143 Hz at tt and to 1394 Hz at fast_hot_low.
+which falls to 2140 Hz at tt and to 1392 Hz at fast_hot_low, and by
+model_edge_emg, the model's own EMG edge, 1996 Hz at tt and 1477 Hz at
+fast_hot_low.
 
 Kit rules on the drawn core
 ---------------------------

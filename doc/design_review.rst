@@ -150,13 +150,17 @@ Changes from the reviewed plan
        in ECG and 3204 Hz in EMG, the poles 334 and 3596 Hz, against 335 and
        4041 Hz on the extracted channel (design notes, real-number model).
      - ``model`` bench fh_sum_hz, fh_cascade_hz; row model_fh
-   * - The crossed aux outputs are caught by fh_ecg at 70 C only
+   * - The crossed aux outputs are caught by fh_emg, not fh_ecg
      - The plan expected Gm to fall to about n/(n-1) gmb and fh_ecg to fail
        at every corner. Measured, Gm falls to 248 nS from 542 nS at tt and
-       the ECG edge to 205 Hz, inside its row. At 70 C the gain collapses to
-       27.5 dB and the edge taken 3 dB below it passes 400 Hz (design notes,
-       planted circuit faults).
+       the ECG edge stays inside its row, while the EMG edge falls far below
+       2 kHz (design notes, planted circuit faults).
      - fault aux_outputs_crossed
+   * - Buffer ECG tail of four 2 um devices in series, off PMOS
+       2.5/2 um, loads 0.45/32 um
+     - A narrow tail and a wide off PMOS spread the ECG edge over 171 to
+       465 Hz at the crossings
+     - rows of ``signoff/exg_edges.toml``
    * - ``out_buf`` input devices with the gate tied to their own well
      - Keeps the source-to-well junction forward-biased by no more than the
        tail's 6 UT at 70 C
@@ -287,11 +291,11 @@ measurements and attempts), on the schematic.
      - R Cin adds to the loop's time constant, so the EMG edge falls short
        with Cin of 30 pF.
      - high
-     - Cin 20 pF and Cf 400 fF as planned, CL of 14 units, and an output
-       buffer whose ECG tail (0.4 nA) adds to the ECG time constant alone.
-       The EMG edge is 2317 Hz or more at every corner; the ECG edge is 333
-       to 369 Hz at slow_cold and tt but 443 to 457 Hz at 70 C.
-     - ``ac`` fh_hz, rows fh_ecg and fh_emg
+     - Cin 20 pF and Cf 400 fF as planned, CL of 16 units, and an output
+       buffer whose ECG tail adds to the ECG time constant alone (design
+       notes, upper edge, as sized now).
+     - ``ac`` fh_hz, rows fh_ecg and fh_emg, and the same rows at the
+       crossings in ``signoff/exg_edges.toml``
    * - 21
      - A servo crossing below the input's own corner closes a loop with two
        integrators and peaks.

@@ -12,16 +12,15 @@ C {opin.sym} -660 -140 0 0 {name=p5 lab=OUTA}
 C {opin.sym} -660 -100 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -700 -60 0 0 {name=p7 lab=PBR}
 C {ipin.sym} -700 -20 0 0 {name=p8 lab=ECG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -660 0 0 {name=ML l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -660 0 0 {name=ML l=2u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -690 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 80 -660 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 120 -630 0 1 {name=l37 lab=TAIL}
 C {lab_pin.sym} 120 -660 0 1 {name=l38 lab=VDD}
-T {held off on purpose. M3 and M4 carry about 0.5 nA at zero vgs at ff and 70 C,
-and with less tail current than that the mirror collapses and OUTA falls away from IN.
-the off current of this device (about 0.3 nA there, 9 pA at tt) lifts the ecg tail above
-that floor; twice this width halved the ecg time constant at 70 C and put the ecg edge
-at 457 Hz. 4 um fingers, because wider single fingers leak less per um} 160 -690 0 0 0.2 0.2 {}
+T {held off on purpose. M3 and M4 leak about 0.33 nA each at zero vgs at ff and 70 C,
+and with a tail much below that the mirror collapses and OUTA falls away from IN.
+this device adds about 0.12 nA there and 3 pA at tt; each extra um of width
+speeds the ecg pole at ff and 70 C and lifts the ecg edge there by about 17 Hz} 160 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -540 0 0 {name=MS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -570 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 80 -540 0 0 {name=l28 lab=ECG}
@@ -33,14 +32,31 @@ C {lab_pin.sym} 120 -450 0 1 {name=l31 lab=SW}
 C {lab_pin.sym} 80 -420 0 0 {name=l32 lab=PBR}
 C {lab_pin.sym} 120 -390 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 120 -420 0 1 {name=l34 lab=VDD}
-T {four fingers like MT, emg only, 19 nA in all at tt} 160 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MT l=2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=PBR}
-C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=TAIL}
-C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VDD}
-T {tail, always on. 0.4 nA in ecg gives a closed-loop time constant
-near 250 us into the 2 pF load, which holds the ecg edge down} 160 -310 0 0 0.2 0.2 {}
+T {emg only, 18 nA in all at tt} 160 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -660 0 0 {name=MT1 l=1.75u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -690 0 1 {name=lt0s lab=VDD}
+C {lab_pin.sym} -320 -660 0 0 {name=lt0g lab=PBR}
+C {lab_pin.sym} -280 -630 0 1 {name=lt0d lab=T1}
+C {lab_pin.sym} -280 -660 0 1 {name=lt0b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -540 0 0 {name=MT2 l=1.75u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -570 0 1 {name=lt1s lab=T1}
+C {lab_pin.sym} -320 -540 0 0 {name=lt1g lab=PBR}
+C {lab_pin.sym} -280 -510 0 1 {name=lt1d lab=T2}
+C {lab_pin.sym} -280 -540 0 1 {name=lt1b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -420 0 0 {name=MT3 l=1.75u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -450 0 1 {name=lt2s lab=T2}
+C {lab_pin.sym} -320 -420 0 0 {name=lt2g lab=PBR}
+C {lab_pin.sym} -280 -390 0 1 {name=lt2d lab=T3}
+C {lab_pin.sym} -280 -420 0 1 {name=lt2b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MT4 l=1.75u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -330 0 1 {name=lt3s lab=T3}
+C {lab_pin.sym} -320 -300 0 0 {name=lt3g lab=PBR}
+C {lab_pin.sym} -280 -270 0 1 {name=lt3d lab=TAIL}
+C {lab_pin.sym} -280 -300 0 1 {name=lt3b lab=VDD}
+T {tail, always on: four devices of the PBR diode's 2 um width in series,
+about 0.28 of a unit (0.28 nA in ecg at tt), which sets the ecg pole. a single
+narrow device would set its share through its width threshold, which moved
+a 0.7 um tail by 1.6 times between ss and ff and widened the ecg edge's spread} -560 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=M1 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} -20 -140 0 0 {name=l6 lab=IN}
@@ -57,19 +73,19 @@ C {lab_pin.sym} 180 -140 0 0 {name=l10 lab=FB}
 C {lab_pin.sym} 220 -110 0 1 {name=l11 lab=OUTA}
 C {lab_pin.sym} 220 -140 0 1 {name=l12 lab=FB}
 T {matched to M1, gate and well on FB} 260 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M3 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M3 l=32u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l13 lab=D1}
 C {lab_pin.sym} -20 40 0 0 {name=l14 lab=D1}
 C {lab_pin.sym} 20 70 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 40 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=M4 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=M4 l=32u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 10 0 1 {name=l17 lab=OUTA}
 C {lab_pin.sym} 180 40 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 220 70 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 40 0 1 {name=l20 lab=VSS}
-T {mirror narrow and long: wider lv NMOS have an Early
-voltage near 1 V in weak inversion; 0.3 um keeps the diode
-low enough for M1 at VREF - 75 mV in EMG at slow_cold} 260 20 0 0 0.2 0.2 {}
+T {mirror narrow and long: wider lv NMOS have an Early voltage near 1 V in weak
+inversion, and 32 um leaks 0.33 nA at ff and 70 C where 0.3/16 um leaked 0.51 nA;
+0.45 um keeps the diode low enough for M1 at VREF - 75 mV in EMG at sf and 70 C} 260 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=R1 w=1u l=76u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -150 0 1 {name=l21 lab=OUTA}
 C {lab_pin.sym} 500 -90 0 1 {name=l22 lab=OUT}
