@@ -28,21 +28,39 @@ set num_threads=1
 optran 1 1 1 0 0 0
 op
 let kt = v(thermal)
+* 100 points a decade, up to one grid step (10^0.01) past the band's top, so that a grid
+* point lies at or above it
 if v(range) > v(vdd) / 2
   let low = 10
   let high = 2000
-  noise v(out) vsig dec 20 10 2k 1
+  noise v(out) vsig dec 100 10 2046.6 1
 else
   let low = 0.5
   let high = 150
-  * the sweep ends on its last grid point below the stop: 21 points a decade end it
-  * at 149.7 Hz, where 20 would end it at 141 Hz
-  noise v(out) vsig dec 21 0.5 150 1
+  noise v(out) vsig dec 100 0.5 153.5 1
 end
+
+* ngspice's inoise_total refers each interval to the input through the gain at its upper end,
+* which reads low where the gain falls steeply, below the servo's high-pass at 70 C; the input
+* density is summed by trapezoids instead, the last one cut at the band's top
+setplot noise1
+let f = real(frequency)
+let p = inoise_spectrum * inoise_spectrum
+let band = 0
+let k = 1
+while f[k] < op1.high
+  let band = band + (f[k] - f[k-1]) * (p[k] + p[k-1]) / 2
+  let k = k + 1
+end
+let top = p[k-1] + (op1.high - f[k-1]) / (f[k] - f[k-1]) * (p[k] - p[k-1])
+let band = band + (op1.high - f[k-1]) * (p[k-1] + top) / 2
+
+* noise_share.py scales its split to inoise_band
 setplot noise2
+let inoise_band = sqrt(noise1.band)
 set filetype=ascii
 write noise.raw
-let vn_uvrms = inoise_total * 1e6
+let vn_uvrms = inoise_band * 1e6
 let vn_source_uvrms = sqrt(4 * op1.kt * 2e6 * (op1.high - op1.low)) * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 echo "vn_source_uvrms = $&vn_source_uvrms"

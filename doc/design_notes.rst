@@ -241,10 +241,12 @@ Noise by kind
 
 Besides each device group's share, ``scripts/noise_share.py`` splits the
 integrated output noise of the ``noise`` bench by the kind of each noise
-generator, and refers each kind to the input by inoise_total over
-onoise_total, as it does for the groups. Every generator in the noise2 plot is
-counted, the bench's own ADC capacitor and RANGE resistor included, so the
-kinds add up to vn_uvrms. A generator whose name is not in the table below
+generator, and refers each kind to the input by inoise_band over
+onoise_total, as it does for the groups. inoise_band is the bench's own sum of
+the input-referred density over the band, by trapezoids on 100 points a
+decade, which it writes into the noise2 plot beside ngspice's totals. Every
+generator in the noise2 plot is counted, the bench's own ADC capacitor and
+RANGE resistor included, so the kinds add up to vn_uvrms. A generator whose name is not in the table below
 fails the script, and so does a set of generators that falls short of
 onoise_total by more than 0.1%.
 
@@ -1333,12 +1335,16 @@ Noise band
 ----------
 
 ngspice ends a logarithmic noise sweep on its last grid point below the stop
-frequency and adds no point at the stop. With 20 points a decade from 0.5 Hz
-the ECG sweep ended at 141 Hz, so vn_uvrms left out 141 to 150 Hz. The ECG
-sweep now takes 21 points a decade and ends at 149.7 Hz; the EMG sweep, 20
-points a decade from 10 Hz, ends at 1995 Hz. At tt in ECG the figure rose
-from 71.6 to 72.8 uVrms on the extracted core
-(``signoff sim signoff/exg_channel.toml noise --corner tt``, 2026-12-25).
+frequency, and its inoise_total refers each interval to the input through the
+gain at the interval's upper end. Where the gain falls steeply, below the
+servo's high-pass at 70 C, that total reads low: on 21 points a decade it gave
+749 uVrms at fast_hot on the channel of 2026-12-25, where the same spectrum
+integrates to 838 uVrms. The
+``noise`` bench therefore sweeps 100 points a decade up to one grid step past
+the band's top and sums the input-referred density by trapezoids, the last cut
+at 150 Hz in ECG and 2 kHz in EMG. On 200 points a decade the sum moves by
+0.04% (818.9 against 819.2 uVrms at fast_hot in ECG, ``signoff sim`` of
+``noise`` and of the same deck at 200 points, 2026-12-26, extracted core).
 
 Real-number model
 -----------------

@@ -161,6 +161,10 @@ Changes from the reviewed plan
      - A narrow tail and a wide off PMOS spread the ECG edge over 171 to
        465 Hz at the crossings
      - rows of ``signoff/exg_edges.toml``
+   * - Input noise summed by trapezoids of the input density
+     - ngspice's inoise_total refers each interval through the gain at its
+       upper end and read 11% low at 70 C
+     - ``noise`` vn_uvrms, rows noise_ecg and noise_emg
    * - ``out_buf`` input devices with the gate tied to their own well
      - Keeps the source-to-well junction forward-biased by no more than the
        tail's 6 UT at 70 C

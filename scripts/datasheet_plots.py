@@ -238,8 +238,8 @@ def captions(date, chosen, corner_list, window, noise):
         "   :alt: input-referred noise density at tt in both ranges",
         "",
         f"   Input-referred noise density at tt on the channel with its core extracted, from "
-        f"{command(CHANNEL, 'noise', TYPICAL)} on {date}, swept from {swept}. The legend gives the noise "
-        "integrated over that sweep. The electrode resistors are noiseless in this bench.",
+        f"{command(CHANNEL, 'noise', TYPICAL)} on {date}, swept from {swept}. The legend gives vn_uvrms, "
+        "the noise integrated over the range's band. The electrode resistors are noiseless in this bench.",
         "",
         ".. figure:: settling.png",
         "   :alt: OTAO less VREF after the VDD ramp and after the RANGE step at tt",

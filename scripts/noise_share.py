@@ -54,9 +54,8 @@ def group_of(path, groups=GROUPS):
     return None
 
 
-def shares(plot, channel="xch."):
+def shares(plot, total_in, channel="xch."):
     total_out = plot["v(onoise_total)"].real[0]
-    total_in = plot["v(inoise_total)"].real[0]
     if not (total_out > 0 and total_in > 0):
         raise MeasurementError("integrated noise is not positive")
     devices = []
@@ -100,9 +99,8 @@ def split(key, keys):
     return None, None
 
 
-def kinds(plot, channel="xch."):
+def kinds(plot, total_in, channel="xch."):
     total_out = plot["v(onoise_total)"].real[0]
-    total_in = plot["v(inoise_total)"].real[0]
     if not (total_out > 0 and total_in > 0):
         raise MeasurementError("integrated noise is not positive")
 
@@ -157,8 +155,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         plot = read_plot(folder / "noise.raw", "integrated noise")
-        figures = shares(plot)
-        figures.update(kinds(plot))
+        # the deck's own sum of the input density over the band
+        total_in = plot["inoise_band"].real[0]
+        figures = shares(plot, total_in)
+        figures.update(kinds(plot, total_in))
     except MeasurementError as error:
         print(f"noise_share: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,8 @@ from rawcase import write_raw  # noqa: E402
 from spice_raw import MeasurementError, read_plot  # noqa: E402
 
 GAIN = 50.0
+# ngspice's own inoise_total reads low where the gain falls steeply, so the split must follow inoise_band
+NGSPICE_LOW = 0.89
 
 # one device per group at a small level, the pair and followers dominant
 LEVELS = {
@@ -35,13 +37,14 @@ def noise_case(path, levels=LEVELS, channel="xch.", extra=()):
         names.append(name)
         values.append(value)
     total = math.sqrt(sum(value ** 2 for value in levels.values()))
-    names += ["v(onoise_total)", "v(inoise_total)"]
-    values += [total, total / GAIN]
+    names += ["v(onoise_total)", "v(inoise_total)", "inoise_band"]
+    values += [total, NGSPICE_LOW * total / GAIN, total / GAIN]
     return write_raw(path, "Integrated Noise", names, [values], is_complex=False)
 
 
 def shares(path):
-    return noise_share.shares(read_plot(path, "integrated noise"))
+    plot = read_plot(path, "integrated noise")
+    return noise_share.shares(plot, plot["inoise_band"].real[0])
 
 
 def assert_only(value, expected):
@@ -172,13 +175,14 @@ def kind_case(path, generators=GENERATORS, total=None):
     values += [value for _, _, value in generators]
     if total is None:
         total = math.sqrt(sum(value ** 2 for _, _, value in generators))
-    names += ["v(onoise_total)", "v(inoise_total)"]
-    values += [total, total / GAIN]
+    names += ["v(onoise_total)", "v(inoise_total)", "inoise_band"]
+    values += [total, NGSPICE_LOW * total / GAIN, total / GAIN]
     return write_raw(path, "Integrated Noise", names, [values], is_complex=False)
 
 
 def kinds(path):
-    return noise_share.kinds(read_plot(path, "integrated noise"))
+    plot = read_plot(path, "integrated noise")
+    return noise_share.kinds(plot, plot["inoise_band"].real[0])
 
 
 def test_kinds_known_split(tmp_path):
@@ -215,8 +219,8 @@ def test_generator_lost(tmp_path):
 
 
 def test_no_generators(tmp_path):
-    path = write_raw(tmp_path / "noise.raw", "Integrated Noise", ["v(onoise_total)", "v(inoise_total)"],
-                     [[1e-5, 2e-7]], is_complex=False)
+    path = write_raw(tmp_path / "noise.raw", "Integrated Noise", ["v(onoise_total)", "v(inoise_total)", "inoise_band"],
+                     [[1e-5, 2e-7, 2e-7]], is_complex=False)
     with pytest.raises(MeasurementError, match="no noise generators"):
         kinds(path)
 
@@ -247,6 +251,14 @@ def test_printed_kinds_and_servo_note(tmp_path, monkeypatch, capsys):
     assert float(printed["vn_junction_uvrms"]) == 0
     assert "vn_servo_uvrms" not in printed
     assert "no devices under xch.xservo" in output.err
+
+
+def test_without_band_total_fails(tmp_path, monkeypatch, capsys):
+    path = noise_case(tmp_path / "noise.raw")
+    path.write_text(path.read_text().replace("inoise_band", "inoise_other"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise_share.main() == 1
+    assert "no vector inoise_band" in capsys.readouterr().err
 
 
 def test_truncated_raw_fails(tmp_path, monkeypatch, capsys):
@@ -282,7 +294,8 @@ def kit_raws(tmp_path_factory):
 
 def test_kit_generators_have_kinds(kit_raws):
     for path in kit_raws:
-        figures = kinds(path)
+        plot = read_plot(path, "integrated noise")
+        figures = noise_share.kinds(plot, plot["v(inoise_total)"].real[0])
         for kind in ("flicker", "junction", "thermal", "gate"):
             assert figures[f"vn_{kind}_uvrms"] > 0, (path.name, kind)
         assert sum(value for name, value in figures.items() if name.endswith("_share_pct")) == pytest.approx(100)
