@@ -41,7 +41,8 @@ Signal path
 
 Band edges
    CL, 16 units on OTAO, and the OTA's transconductance set the upper edge
-   f_H. The lower edge f_L is set by the DC servo, which integrates OTAO
+   f_H, and in ECG the output buffer's pole into the ADC's capacitor adds to
+   it. The lower edge f_L is set by the DC servo, which integrates OTAO
    against VREF and drives SERVOP and SERVON into the OTA's aux amplifier,
    so that OTAO holds VREF whatever the input wells leak.
 
@@ -172,13 +173,58 @@ capacitor and HBT corners are paired with the MOS corner:
      - 70
      - bcs, wcs, bcs
 
+Both upper band edges are also held at the crossings of the transistors
+against the passives, where the edge of a weak-inversion transconductance
+over a MIM load is highest or lowest (``signoff/exg_edges.toml``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - fast_hot_low_swapped
+     - ff
+     - 0.55
+     - 70
+     - wcs, bcs, wcs
+   * - fast_hot_swapped
+     - ff
+     - 0.7
+     - 70
+     - wcs, bcs, wcs
+   * - fast_cold_high_swapped
+     - ff
+     - 0.7
+     - 0
+     - wcs, bcs, wcs
+   * - slow_hot_low_swapped
+     - ss
+     - 0.55
+     - 70
+     - bcs, wcs, bcs
+   * - slow_hot_high_swapped
+     - ss
+     - 0.7
+     - 70
+     - bcs, wcs, bcs
+   * - slow_cold_swapped
+     - ss
+     - 0.55
+     - 0
+     - bcs, wcs, bcs
+
 Electrical characteristics
 --------------------------
 
 The table below is written by ``scripts/datasheet_table.py`` (``make
 datasheet``) from the runs that ``make signoff`` leaves in ``build/signoff``.
 It holds every row of the specification (``signoff/exg_channel.limits.toml``)
-and of the project (``signoff/exg_channel.toml``, ``signoff/exg_core.toml``).
+and of the project (``signoff/exg_channel.toml``, ``signoff/exg_core.toml``,
+``signoff/exg_edges.toml``).
 Each row is given in each range it is judged in, with its minimum and maximum
 over the corners, the corner of each, and its typical value at tt. A row that
 is not met, or not run, is listed after the table with the reason that
@@ -289,8 +335,8 @@ extracted core, held at the levels of the channel's own operating point; the
 pseudo-resistor, the servo block, the servo's range and the output buffer on
 their schematics; the noise densities fitted to the channel's ``.noise``; the
 supply current from the channel's operating point. Its defaults are the tt
-figures of ``signoff sim signoff/exg_channel.toml model --corner tt`` on
-2026-12-25:
+figures of the model bench in ``signoff run signoff/exg_channel.toml`` on
+2026-12-26:
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +346,7 @@ figures of ``signoff sim signoff/exg_channel.toml model --corner tt`` on
      - tt default
      - Quantity
    * - GM_ECG, GM_EMG
-     - 551 nS, 5504 nS
+     - 551 nS, 5503 nS
      - the core's Gm from AP and AN to OTAO
    * - CIN, CF, CP
      - 20.19 pF, 426 fF, 720 fF
@@ -321,19 +367,19 @@ figures of ``signoff sim signoff/exg_channel.toml model --corner tt`` on
      - 0.113, 0.114
      - servo drive to the OTA's input offset
    * - GM_BUF_ECG, GM_BUF_EMG, C_BUF, R_ISO
-     - 8.2 nS, 367 nS, 2.03 pF, 19.6 kohm
+     - 5.7 nS, 344 nS, 2.00 pF, 19.6 kohm
      - output buffer
    * - EN_WHITE, EN_FLICKER, EN_JUNCTION (ECG)
-     - 2.5, 24.6, 13.7 uV/sqrt(Hz)
+     - 2.5, 24.5, 13.8 uV/sqrt(Hz)
      - input noise densities, the last two at 1 Hz
    * - EN_WHITE, EN_FLICKER, EN_JUNCTION (EMG)
      - 1.9, 46.3, 20.7 uV/sqrt(Hz)
      - input noise densities, the last two at 1 Hz
    * - IDD_ECG, IDD_EMG
-     - 86.3 nA, 573 nA
+     - 86.2 nA, 572 nA
      - supply current at 5 nA on IBIAS
 
-At tt the model gives 33.51 dB, f_H of 334 Hz in ECG and 3596 Hz in EMG, and
+At tt the model gives 33.51 dB, f_H of 288 Hz in ECG and 3590 Hz in EMG, and
 f_L of 0.52 Hz. The ``model`` bench measures the model's upper edge from sine
 amplitudes at every corner and compares it with the ``ac`` deck on the
 extracted channel; the rows model_fh and model_edge_emg in the table above
@@ -358,6 +404,6 @@ Long record
 10 s, noise on with a fixed seed, DT = 20 us. The output settles to within 1% of the signal's amplitude
 (0.42 mV at the output) of a record without the step 8.78 s after the step,
 and the input-referred noise over 0.5 to 150 Hz, taken from the record
-without the step after the sine is fitted and taken off, is 68.4 uVrms
-against 68.9 uVrms from the model's own density (model, ``make record`` on
-2026-12-25, 152 s of CPU time).
+without the step after the sine is fitted and taken off, is 68.5 uVrms
+against 69.0 uVrms from the model's own density (model, ``make record`` on
+2026-12-26, 206 s of CPU time).

@@ -14,29 +14,30 @@ LAIMER-EXG is one biopotential front-end channel for a wearable ECG and EMG patc
  VDD/VSS divider --> vref_buf --> VREF
 ```
 
-The channel runs at every corner with its core drawn and extracted and the servo in place. It meets its gain and function at tt and slow_cold, both band edges and every loop margin at every corner, and both power rows. At 70 C the input wells leak 1.5 to 1.9 nS, so the servo, which must cross at twice the wells' own corner, sets a high-pass near 23 Hz in ECG and 39 Hz in EMG, and the ECG gain and the 40 Hz transient gain fall below 33 dB there. A real-number SystemVerilog model of the channel (`model/exg_channel.sv`), with its parameters measured from block benches at each corner, agrees with the extracted channel's upper band edge within 11.1% at every corner in both ranges. The noise rows and the aux chain's levels are open, and every figure not met is listed in `signoff/pending`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and run.
+The channel runs at every corner with its core drawn and extracted and the servo in place. It meets its gain and function at tt and slow_cold, both band edges and every loop margin at every corner, and both power rows. Both band edges also hold at six crossings of the transistors against the passives, except the EMG edge at ss and 70 C, where the servo's high-pass peaks and the edge taken 3 dB below that peak falls inside the band. At 70 C the input wells leak 1.5 to 1.9 nS, so the servo, which must cross at twice the wells' own corner, sets a high-pass near 23 Hz in ECG and 39 Hz in EMG, and the ECG gain and the 40 Hz transient gain fall below 33 dB there. A real-number SystemVerilog model of the channel (`model/exg_channel.sv`), with its parameters measured from block benches at each corner, agrees with the extracted channel's upper band edge within 11.1% at every corner in both ranges. The noise rows and the aux chain's levels are open, and every figure not met is listed in `signoff/pending`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source and run.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-12-25, except the rows of the core alone, from `signoff run signoff/exg_core.toml` the same day. Only the model rows involve the model, which they compare with the extracted channel. The netlist column says what was simulated: "extracted" is the channel with its core (`exg_core`) extracted from the drawn layout and the other blocks as schematics; "schematic" is a block bench that takes `epfp_ota`, `pseudo_res` or a buffer apart, on their schematics (without wire loads, with the input wells' substrate junctions of `spice/exg_wells.spice`). The worst figure over the four corners (tt; slow_cold: ss, 0.55 V, 0 C; fast_hot: ff, 0.7 V, 70 C; fast_hot_low: ff, 0.55 V, 70 C) is given beside the tt figure, with its corner.
+All figures come from one run of `signoff run signoff/exg_channel.toml` on 2026-12-26, except the rows of the core alone, from `signoff run signoff/exg_core.toml`, and the edges at the crossings, from `signoff run signoff/exg_edges.toml`, both the same day. Only the model rows involve the model, which they compare with the extracted channel. The netlist column says what was simulated: "extracted" is the channel with its core (`exg_core`) extracted from the drawn layout and the other blocks as schematics; "schematic" is a block bench that takes `epfp_ota`, `pseudo_res` or a buffer apart, on their schematics (without wire loads, with the input wells' substrate junctions of `spice/exg_wells.spice`). The worst figure over the four corners (tt; slow_cold: ss, 0.55 V, 0 C; fast_hot: ff, 0.7 V, 70 C; fast_hot_low: ff, 0.55 V, 70 C) is given beside the tt figure, with its corner.
 
 | Figure | Netlist | ECG tt | ECG worst | EMG tt | EMG worst | Limit |
 |---|---|---|---|---|---|---|
-| midband gain (band maximum) | extracted | 33.36 dB | 32.25 dB, fast_hot_low | 33.45 dB | 33.45 dB, tt | 33 to 35 dB |
-| transient gain, 1 mV at 40 Hz | extracted | 33.26 dB | 31.39 dB, fast_hot_low | 33.40 dB | 31.50 dB, fast_hot | 33 to 35 dB |
-| transient gain, 5 mismatch samples at tt | extracted | 33.17 to 33.57 dB over both ranges | | | | 33 to 35 dB |
-| f_H | extracted | 335 Hz | 304 to 379 Hz | 4041 Hz | 2434 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
-| f_L | extracted | 1.05 Hz | 24.0 Hz, fast_hot | 0.99 Hz | 39.2 Hz, fast_hot | 0.5 Hz or less |
-| input noise | extracted | 72.8 uVrms | 749 uVrms, fast_hot | 156 uVrms | 156 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
+| midband gain (band maximum) | extracted | 33.35 dB | 32.11 dB, fast_hot_low | 33.46 dB | 33.46 dB, tt | 33 to 35 dB |
+| transient gain, 1 mV at 40 Hz | extracted | 33.24 dB | 31.33 dB, fast_hot_low | 33.41 dB | 31.50 dB, fast_hot | 33 to 35 dB |
+| transient gain, 5 mismatch samples at tt | extracted | 33.15 to 33.58 dB over both ranges | | | | 33 to 35 dB |
+| f_H | extracted | 288 Hz | 274 to 320 Hz | 4038 Hz | 2432 Hz, fast_hot_low | 150 to 400 Hz, 2 kHz or more |
+| f_H at the six crossings of `signoff/exg_edges.toml` | extracted | | 157 to 386 Hz | | 359 Hz, ss, 0.55 V, 70 C, high MIM | 150 to 400 Hz, 2 kHz or more |
+| f_L | extracted | 1.05 Hz | 23.7 Hz, fast_hot | 0.99 Hz | 39.2 Hz, fast_hot | 0.5 Hz or less |
+| input noise | extracted | 73.2 uVrms | 819 uVrms, fast_hot | 156 uVrms | 156 uVrms, tt | 20 uVrms, 10 uVrms (stretch) |
 | OTA loop phase margin | extracted | 93 deg | 91 deg, slow_cold | 95 deg | 95 deg, tt | 55 deg or more |
 | servo loop phase margin | extracted | 82 deg | 68 deg, fast_hot | 81 deg | 63 deg, slow_cold | 60 deg or more |
-| output buffer phase margin | schematic | 92 deg | 90 deg, slow_cold | 90 deg | 90 deg, tt | 55 deg or more |
+| output buffer phase margin | schematic | 93 deg | 90 deg, slow_cold | 87 deg | 87 deg, tt | 55 deg or more |
 | reference buffer phase margin | schematic | 72 deg | 71 deg, slow_cold | 71 deg | 71 deg, tt | 55 deg or more |
-| supply power | extracted | 51.8 nW | | 343.8 nW | | 60 nW, 350 nW |
+| supply power | extracted | 51.7 nW | | 343.0 nW | | 60 nW, 350 nW |
 | core Gm, AP and AN to OTAO, core alone | extracted | 542 nS | 376 nS, fast_hot_low | 5524 nS | 4485 nS, fast_hot_low | 300 nS or more |
 | core area (bounding box) | drawn | 136,740 um2 | | | | 80,000 um2 (stretch) |
-| model's f_H against the extracted channel | model | 0.5% | 9.8%, fast_hot_low | 11.1% | 11.1%, tt | 15% or less |
-| model's f_H | model | 333 Hz | | 3595 Hz | 2543 Hz, fast_hot_low | 2 kHz or more in EMG |
+| model's f_H against the extracted channel | model | 0.2% | 8.9%, fast_hot_low | 11.1% | 11.1%, tt | 15% or less |
+| model's f_H | model | 288 Hz | | 3590 Hz | 2537 Hz, fast_hot_low | 2 kHz or more in EMG |
 | farthest N+ area from a substrate tie (LU.b) | drawn | 16.2 um | | | | 20 um or less |
 | spaces under the wide-metal rules | drawn | 0 | | | | none |
 | latch ratio | schematic | 0.69 | 0.71, slow_cold | 0.70 | 0.71, slow_cold | 0.85 or less |
@@ -63,9 +64,9 @@ make tran    # netlists every cell, draws the core and runs the whole-channel tr
 make test    # builds a Python environment in build/venv and runs the tests
 ```
 
-`make layout` draws the core into `build/layout/exg_core.gds` and writes the schematic it is matched against, `build/spice/exg_core.spice`; `make doc/exg_core_layout.png` draws the picture above from it. `make signoff` runs `signoff run` on each configuration in `signoff/`: `exg_channel.toml` judges the specification's rows on the channel and its two planted circuit faults (the aux outputs crossed to the wrong input gates, and the EMG step built with four extra units instead of nine, in `tests/faults/`), `exg_core.toml` the drawn core's DRC, LVS, planted layout fault, its own Gm and two of the kit's rules measured by `scripts/kit_rules.py`. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
+`make layout` draws the core into `build/layout/exg_core.gds` and writes the schematic it is matched against, `build/spice/exg_core.spice`; `make doc/exg_core_layout.png` draws the picture above from it. `make signoff` runs `signoff run` on each configuration in `signoff/`: `exg_channel.toml` judges the specification's rows on the channel and its two planted circuit faults (the aux outputs crossed to the wrong input gates, and the EMG step built with four extra units instead of nine, in `tests/faults/`), `exg_core.toml` the drawn core's DRC, LVS, planted layout fault, its own Gm and two of the kit's rules measured by `scripts/kit_rules.py`, and `exg_edges.toml` both band edges at six crossings of the transistors against the passives. `.ci/run` does all of this from a clean clone and prints `signoff/pending`.
 
-The model has targets of its own: `make model-test` runs its self-checking testbench in Icarus (the tests run it too), and `make record` runs a 60 s ECG record on it with a 1 Hz signal and a 300 mV electrode step and prints the output's settling time and noise (8.78 s and 68.4 uVrms at tt, 152 s of CPU time). `make datasheet`, after `make signoff`, writes the datasheet's table from the sign-off runs and draws its plots from runs of its own.
+The model has targets of its own: `make model-test` runs its self-checking testbench in Icarus (the tests run it too), and `make record` runs a 60 s ECG record on it with a 1 Hz signal and a 300 mV electrode step and prints the output's settling time and noise (8.78 s and 68.5 uVrms at tt, 206 s of CPU time). `make datasheet`, after `make signoff`, writes the datasheet's table from the sign-off runs and draws its plots from runs of its own.
 
 Two further targets run outside CI. `CORNERS=` on the command line narrows either to some corners, and `BENCHES=` narrows the crossings to some benches:
 
@@ -98,12 +99,12 @@ Two further targets run outside CI. `CORNERS=` on the command line narrows eithe
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, except `gm`, `model` and `kit_rules`, which are scripts. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25, both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The times were taken on the core's first drawing, which has the same devices and wider spacing of its tracks only. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
+Each bench is a plain ngspice deck in `benches/`, except `gm`, `model` and `kit_rules`, which are scripts. The CPU time (user and system, ngspice included) is that of `signoff sim signoff/exg_channel.toml BENCH --corner tt` on this machine on 2026-12-25 (`noise` on 2026-12-26, on its sweep of 100 points a decade), both ranges, including the bench's fixed-seed mismatch samples where a row asks for them; for `core_gm` it is that of `signoff sim signoff/exg_core.toml core_gm --corner tt`. The times were taken on the core's first drawing, which has the same devices and wider spacing of its tracks only. The channel's benches simulate the extracted core; `ota_dc`, `servo`, `servo_range`, `gm`, `followers`, `bias` and `pseudo_res` take the blocks apart on their schematics.
 
 | Bench | Measures | CPU time |
 |---|---|---|
-| `ac` | band maximum from 0.1 Hz, f_H, f_L | 3.6 s |
-| `noise` | input noise, its split into flicker, junction, thermal, gate and servo noise, and each device group's share (on the extracted core the core is one group; the split by group comes from a run on the schematic core, which `--schematic` alone does not give, because the hint file names the extracted core's nets and ngspice stops on a hint for a net that does not exist) | 5.1 s |
+| `ac` | band maximum from 0.1 Hz, f_H, f_L; also at the crossings of `signoff/exg_edges.toml` | 3.6 s |
+| `noise` | input noise, its split into flicker, junction, thermal, gate and servo noise, and each device group's share (on the extracted core the core is one group; the split by group comes from a run on the schematic core, which `--schematic` alone does not give, because the hint file names the extracted core's nets and ngspice stops on a hint for a net that does not exist) | 12 s |
 | `loop` | OTA loop gain by a loop break at FB | 5.2 s |
 | `loop_servo` | servo loop gain, broken at the servo's OTAO input | 3.8 s |
 | `loop_buffer` | output buffer loop into the ADC load, its closed-loop time constant and supply current | 1.3 s |
