@@ -54,7 +54,7 @@ C {lab_pin.sym} -320 -300 0 0 {name=lt3g lab=PBR}
 C {lab_pin.sym} -280 -270 0 1 {name=lt3d lab=TAIL}
 C {lab_pin.sym} -280 -300 0 1 {name=lt3b lab=VDD}
 T {tail, always on: four devices of the PBR diode's 2 um width in series,
-about 0.28 of a unit (0.28 nA in ecg at tt), which sets the ecg pole. a single
+about 0.29 of a unit (0.29 nA in ecg at tt), which sets the ecg pole. a single
 narrow device would set its share through its width threshold, which moved
 a 0.7 um tail by 1.6 times between ss and ff and widened the ecg edge's spread} -560 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=M1 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
