@@ -28,17 +28,17 @@ set num_threads=1
 optran 1 1 1 0 0 0
 op
 let kt = v(thermal)
-* 100 points a decade, up to one grid step (10^0.01) past the band's top, so that a grid
-* point lies at or above it
 if v(range) > v(vdd) / 2
   let low = 10
   let high = 2000
-  noise v(out) vsig dec 100 10 2046.6 1
 else
   let low = 0.5
   let high = 150
-  noise v(out) vsig dec 100 0.5 153.5 1
 end
+* 100 points a decade, up to one grid step (10^0.01) past the band's top, so that a grid
+* point lies at or above it
+let stop = high * 1.0233
+noise v(out) vsig dec 100 $&low $&stop 1
 
 * ngspice's inoise_total refers each interval to the input through the gain at its upper end,
 * which reads low where the gain falls steeply, below the servo's high-pass at 70 C; the input
